@@ -3,7 +3,11 @@ abbcal_subdrive calibration from a supply ramp, transistors with the logic in th
 .include abbcal_top.spice
 
 .param vdd=1.8 iref=100u rload=50 start_code=0
-.param ramp=5u twake=15.25u tclk=1u
+.param ramp=5u twake=15.25u tclk=1u tdata=4u
+.csparam t_wake={twake}
+.csparam t_clock={tclk}
+.csparam t_data={tdata}
+.csparam v_supply={vdd}
 
 * Supplies and references ramp up together from zero.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -23,7 +27,7 @@ cvrefn vrefn 0 100p
 * CLK starts after the ramp. DATA toggles every 2 us so both bridge states follow done.
 vclk clk_src 0 pulse(0 {vdd} {ramp} 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 50
-vdata data_src 0 pulse(0 {vdd} 0 100p 100p 2u 4u)
+vdata data_src 0 pulse(0 {vdd} 0 100p 100p {tdata/2} {tdata})
 rdata data_src data 50
 
 * load
@@ -62,32 +66,32 @@ rfail fail 0 1meg
 .control
 save v(outp) v(outn) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 
-* run until done or fail
+* Run until done or fail, then 8.2 us more, which holds the next high and low halves of DATA.
 stop when v(done) > 0.9
 stop when v(fail) > 0.9
 tran 2n 300u 0 10n uic
-let t_stop = time[length(time)-1]
-let settle_clocks = ceil((t_stop - 15.25u) / 1u)
-
-* The next DATA high and low halves after the stop, 1.5 us into each.
-let t_high = 4u * ceil((t_stop + 0.5u) / 4u) + 1.5u
-let t_low = t_high + 2u
-let t_end = t_low + 0.1u
+let t_end = time[length(time)-1] + 8.2u
 delete all
 stop when time > $&t_end
 resume
 
-let vod_wave = v(outp) - v(outn)
-meas tran vod_high find vod_wave at=$&t_high
-meas tran vod_low find vod_wave at=$&t_low
-let code_now = (v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9) + 16*(v(code4) gt 0.9) + 32*(v(code5) gt 0.9) + 64*(v(code6) gt 0.9)
-meas tran code_final find code_now at=$&t_high
-let vod_cal_mv = 1000 * vod_high
-print vod_cal_mv
-let vod_cal_mv = -1000 * vod_low
-print vod_cal_mv
-print settle_clocks
-print code_final
+set wr_singlescale
+set wr_vecnames
+let vod = v(outp) - v(outn)
+let done = v(done)
+let fail = v(fail)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+let code3 = v(code3)
+let code4 = v(code4)
+let code5 = v(code5)
+let code6 = v(code6)
+wrdata calibrate_wave.txt vod done fail code0 code1 code2 code3 code4 code5 code6
+echo "t_wake $&t_wake" > calibrate_params.txt
+echo "t_clock $&t_clock" >> calibrate_params.txt
+echo "t_data $&t_data" >> calibrate_params.txt
+echo "vdd $&v_supply" >> calibrate_params.txt
 .endc
 
 .end

@@ -63,21 +63,16 @@ Iinj 0 vg_amp DC 0 AC 0
 
 .control
 ac dec 20 1 1G
-let tv = -v(vg_amp)/v(vg)
+let voltage_ratio = -v(vg_amp)/v(vg)
 set voltage_run = $curplot
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1
 ac dec 20 1 1G
-let ti = -(1+i(vinj))/i(vinj)
-let loop = ({$voltage_run}.tv*ti-1)/({$voltage_run}.tv+ti+2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac phase_unity find loop_phase when loop_db=0
-meas ac f_unity when loop_db=0
-let pm_deg = 180+phase_unity
-let f_unity_mhz = f_unity/1e6
-echo "pm_deg = $&pm_deg"
-echo "f_unity_mhz = $&f_unity_mhz"
+let current_ratio = -(1+i(vinj))/i(vinj)
+let voltage_ratio = {$voltage_run}.voltage_ratio
+set wr_singlescale
+set wr_vecnames
+wrdata cmfb_loop_ratios.txt voltage_ratio current_ratio
 .endc
 
 .end

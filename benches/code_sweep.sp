@@ -4,6 +4,9 @@ abbcal_subdrive Vod at every static code, bridge held by DATA
 
 .param vdd=1.8 iref=100u rload=50
 .param ramp=5u tstart=15u tcode=1u
+.csparam t_start={tstart}
+.csparam t_code={tcode}
+.csparam t_end={tstart+129*tcode}
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 iiref iref 0 pwl(0 0 {ramp} {iref})
@@ -45,25 +48,16 @@ vcode6 code6 0 pulse(0 {vdd} {tstart+64*tcode} 200p 200p {64*tcode-200p} {128*tc
 
 .control
 save v(outp) v(outn)
-tran 2n 144u 0 20n uic
+tran 2n $&t_end 0 20n uic
 
-* Vod at the end of each code's interval
-let vod_wave = v(outp) - v(outn)
-let vod = vector(128)
-let index = 0
-while index < 128
-  let t_read = 15u + (index + 1) * 1u - 20n
-  meas tran vod_now find vod_wave at=$&t_read
-  let vod[index] = vod_now
-  let index = index + 1
-end
-
-let step = vod[1,127] - vod[0,126]
-let vod_code0_mv = 1000 * vod[0]
-let vod_code127_mv = 1000 * vod[127]
-let step_min_pct = 100 * vecmin(step) / 0.5
-let step_max_pct = 100 * vecmax(step) / 0.5
-print vod_code0_mv vod_code127_mv step_min_pct step_max_pct
+* Vod through the whole count; each code is read 20 ns before the next one
+set wr_singlescale
+set wr_vecnames
+let vod = v(outp) - v(outn)
+wrdata code_sweep_wave.txt vod
+echo "t_start $&t_start" > code_sweep_params.txt
+echo "t_code $&t_code" >> code_sweep_params.txt
+echo "t_before 20e-9" >> code_sweep_params.txt
 .endc
 
 .end

@@ -41,12 +41,10 @@ CL out 0 5f
 
 .control
 ac dec 50 10 1g
-let loop = v(xc.v5)/(v(xc.v6) - v(xc.v5))
-let loop_mag = abs(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac unity_hz when loop_mag=1 fall=1
-meas ac unity_phase find loop_phase when loop_mag=1 fall=1
-let pm_deg = 180 + unity_phase
-echo "pm_deg = $&pm_deg"
+let v5 = v(xc.v5)
+let v6 = v(xc.v6)
+set wr_singlescale
+set wr_vecnames
+wrdata comp_loop_nodes.txt v5 v6
 .endc
 .end

@@ -49,36 +49,16 @@ save v(outp) v(outn) i(vdd) v(xdut.vsrc) v(vdd) @rload[i]
 
 * one settling period, then one measured period of 127 bits
 tran 5p 655n 0 50p
-let t_from = 327.5n
-let t_to = 645n
+set wr_singlescale
+set wr_vecnames
 let vod = v(outp) - v(outn)
-let load_abs = abs(@rload[i])
+let supply_current = i(vdd)
+let load_current = @rload[i]
 let vsd_source = v(vdd) - v(xdut.vsrc)
-meas tran supply_avg avg i(vdd) from=$&t_from to=$&t_to
-meas tran load_avg avg load_abs from=$&t_from to=$&t_to
-meas tran vod_max max vod from=$&t_from to=$&t_to
-meas tran vod_min min vod from=$&t_from to=$&t_to
-meas tran vsd_min min vsd_source from=$&t_from to=$&t_to
-
-* Supply current apart from what passes through the load
-let overhead_ma = 1000 * (-supply_avg - load_avg)
-print overhead_ma
-let vsd_source_min_mv = 1000 * vsd_min
-print vsd_source_min_mv
-
-* 20 to 80 % of the swing on every edge of the measured period
-let level_20 = vod_min + 0.2 * (vod_max - vod_min)
-let level_80 = vod_min + 0.8 * (vod_max - vod_min)
-let edge = 1
-while edge <= 32
-  meas tran rise_time trig vod val=$&level_20 td=$&t_from rise=$&edge targ vod val=$&level_80 td=$&t_from rise=$&edge
-  let t2080_ps = 1e12 * rise_time
-  print t2080_ps
-  meas tran fall_time trig vod val=$&level_80 td=$&t_from fall=$&edge targ vod val=$&level_20 td=$&t_from fall=$&edge
-  let t2080_ps = 1e12 * fall_time
-  print t2080_ps
-  let edge = edge + 1
-end
+wrdata transmit_wave.txt vod supply_current load_current vsd_source
+echo "t_from 327.5e-9" > transmit_params.txt
+echo "t_to 645e-9" >> transmit_params.txt
+echo "unit_interval 2.5e-9" >> transmit_params.txt
 .endc
 
 .end

@@ -1,0 +1,47 @@
+"""The comp_offset flip search, run as the bench deck on ideal comparators with known offsets."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+STUBS = ROOT / "tests" / "cases" / "comp_offset"
+CELLS = ("ref_mirror", "phase_gen", "sc_comparator")
+
+
+def search(tmp_path, upper, lower, smp_level=1.8):
+    """Run benches/comp_offset.sp with the stand-in cells; return its figures and its log."""
+    (tmp_path / "benches").mkdir()
+    cells = tmp_path / "build" / "xschem"
+    cells.mkdir(parents=True)
+    for cell in CELLS:
+        shutil.copy(STUBS / f"{cell}.spice", cells / f"{cell}.spice")
+
+    title, rest = (ROOT / "benches" / "comp_offset.sp").read_text().split("\n", 1)
+    known = f".param stub_offset_upper={upper} stub_offset_lower={lower} stub_smp_level={smp_level}\n"
+    deck = tmp_path / "benches" / "comp_offset.sp"
+    deck.write_text(f"{title}\n{known}{rest}")
+
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                            capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(offset_\w+_mv) = (\S+)$", log, flags=re.MULTILINE)}
+    return figures, log
+
+
+@pytest.mark.parametrize("upper, lower", [(0.7e-3, -0.35e-3), (-0.35e-3, 0.7e-3)])
+def test_known_offsets(tmp_path, upper, lower):
+    figures, log = search(tmp_path, upper, lower)
+    assert set(figures) == {"offset_upper_mv", "offset_lower_mv"}, log[-2000:]
+    assert figures["offset_upper_mv"] == pytest.approx(1e3 * upper, abs=0.01)
+    assert figures["offset_lower_mv"] == pytest.approx(1e3 * lower, abs=0.01)
+
+
+def test_missing_strobe_gives_no_figure(tmp_path):
+    figures, log = search(tmp_path, 0.7e-3, -0.35e-3, smp_level=0)
+    assert not figures
+    assert "smp edge missing" in log
