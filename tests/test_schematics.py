@@ -26,7 +26,7 @@ def test_committed_files_match(script):
 
 
 @pytest.mark.parametrize("script, name, before, after", [
-    (GENERATORS[0], "predriver.sch", "\nW=8\n", "\nW=9\n"),
+    (GENERATORS[0], "ref_mirror.sch", "\nW=8\n", "\nW=9\n"),
     (GENERATORS[0], "sc_comparator.sym", "dir=out", "dir=inout"),
     (GENERATORS[1], "trim_array.sch", "lab=vsrc", "lab=vsrc_x"),
 ])
@@ -45,16 +45,16 @@ def test_changed_copy_is_caught(tmp_path, script, name, before, after):
 
 
 def test_check_writes_nothing(tmp_path):
-    assert run(GENERATORS[0], "--check", "--out", str(tmp_path), "sink").returncode != 0
+    assert run(GENERATORS[0], "--check", "--out", str(tmp_path), "main_source").returncode != 0
     assert list(tmp_path.iterdir()) == []
 
 
 def test_missing_file_is_caught(tmp_path):
-    run(GENERATORS[0], "--out", str(tmp_path), "hbridge")
-    (tmp_path / "hbridge.sym").unlink()
-    result = run(GENERATORS[0], "--check", "--out", str(tmp_path), "hbridge")
+    run(GENERATORS[0], "--out", str(tmp_path), "phase_gen")
+    (tmp_path / "phase_gen.sym").unlink()
+    result = run(GENERATORS[0], "--check", "--out", str(tmp_path), "phase_gen")
     assert result.returncode != 0
-    assert "hbridge.sym" in result.stderr
+    assert "phase_gen.sym" in result.stderr
 
 
 def test_unknown_cell_is_refused(tmp_path):
