@@ -4,7 +4,7 @@ CELLS := ref_mirror main_source trim_array sense_res cmfb_amp sink predriver hbr
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all netlists cosim test calibrate clean
+.PHONY: all netlists cosim test calibrate clean crossings
 
 all: netlists cosim
 
@@ -31,3 +31,7 @@ clean:
 # One calibration at tt from code 0, nominal Iref and load
 calibrate: all
 	signoff sim signoff/abbcal.toml calibrate --corner tt --at iref=100u --at rload=50 --at start_code=0
+
+# Blocks at the crossings beyond the CI corners; writes doc/crossings.rst (about 45 minutes on 8 cores)
+crossings: all
+	bash crossings/run.sh
