@@ -5,12 +5,12 @@ import argparse
 import sys
 from pathlib import Path
 
-import schematic as schematic_writer
-from schematic import fmt, junctions
-
 BITS = 7
-DUMMIES = 8
 COLUMNS = 16
+ROWS = 8
+
+# the drawn dummies: a ring around the 16 x 8 grid and one at its centre
+DUMMIES = (COLUMNS + 2) * (ROWS + 2) - COLUMNS * ROWS + 1
 
 UNIT_W, UNIT_L, UNIT_NF = 160, 4, 4
 SWITCH_W, SWITCH_L, SWITCH_NF = 6, 0.35, 1
@@ -19,9 +19,26 @@ PORTS = [("VDD", "inout"), ("vbp", "in"), ("vsrc", "out")] + [
     (f"code_b{k}", "in") for k in range(BITS)
 ]
 
-HEAD = schematic_writer.HEAD
+HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
 
 NOTICE = "Typed out by scripts/gen_trim_array.py. Change the script and run it again."
+
+# contacted diffusion length beyond the gate, SKY130
+DIFFUSION = 0.29
+
+
+def fmt(value):
+    return f"{value:.6g}"
+
+
+def junctions(width, fingers):
+    # An even finger count puts a source stripe on both ends, so the source
+    # gets one stripe more than the drain.
+    finger = width / fingers
+    drains = int((fingers + 1) / 2)
+    sources = int((fingers + 2) / 2)
+    return (drains * finger * DIFFUSION, sources * finger * DIFFUSION,
+            2 * drains * (finger + DIFFUSION), 2 * sources * (finger + DIFFUSION))
 
 
 class Sheet:
@@ -53,11 +70,6 @@ class Sheet:
         self.pfet(f"Msrc_{tag}", x, y, node, gate_source, "VDD", UNIT_W, UNIT_L, UNIT_NF)
         self.pfet(f"Msw_{tag}", x, y + 100, drain, gate_switch, node, SWITCH_W, SWITCH_L, SWITCH_NF)
 
-    def capacitor(self, name, x, y, net, value):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value}}}")
-        self.label(net, x, y - 30)
-        self.label("VDD", x, y + 30)
-
     def pin(self, index, net, kind, x, y):
         symbol = {"in": "ipin", "out": "opin", "inout": "iopin"}[kind]
         self.lines.append(f"C {{{symbol}.sym}} {x} {y} 0 0 {{name=p{index} lab={net}}}")
@@ -73,9 +85,11 @@ def schematic():
     sheet.text(f"unit switch W {SWITCH_W} L {SWITCH_L}: 40 mV at 42 uA and ss_cold, on while code_bk is low",
                40, -320, 0.25)
     sheet.text("Bit k holds 2^k units, each its own instance so that every unit draws its own mismatch. "
-               f"The rows here are logical only. The common-centroid placement is done in the layout, where {DUMMIES} dummy "
-               "units (gates at VDD) stand for the ring.",
+               "The rows here are logical only. The common-centroid placement is drawn in layout/trim_array.tcl.",
                40, -290, 0.25)
+    sheet.text(f"{DUMMIES} dummy units as drawn: the ring around the 16 x 8 grid and the one at its centre. "
+               "Every terminal of a dummy is at VDD, so LVS drops them on both sides.",
+               40, -260, 0.25)
 
     for index, (net, kind) in enumerate(PORTS):
         sheet.pin(index + 1, net, kind, 40, -220 + 30 * index)
@@ -89,19 +103,37 @@ def schematic():
         else:
             sheet.unit(f"b{bit}_{i}", x, y, "vbp", f"code_b{bit}", f"unit_b{bit}_{i}", "vsrc")
 
-    rows = (len(slots) + COLUMNS - 1) // COLUMNS
-    base = -200 + 300 * rows + 60
-    sheet.text("wire load estimate", 40, base, 0.3)
-    loads = [("vbp", "120f"), ("vsrc", "100f")] + [
-        (f"code_b{k}", f"{5 + 2 * 2 ** k}f") for k in range(BITS)]
-    for index, (net, value) in enumerate(loads):
-        sheet.capacitor(f"Cw{index + 1}", 60 + 120 * index, base + 100, net, value)
-
     return HEAD + "K {}\nV {}\nS {}\nE {}\n" + "\n".join(sheet.lines) + "\n"
 
 
 def symbol():
-    return schematic_writer.symbol(PORTS)
+    inputs = [port for port in PORTS if port[1] != "out"]
+    outputs = [port for port in PORTS if port[1] == "out"]
+    half = 20 * max(len(inputs), len(outputs)) // 2 + 20
+    lines = [f"L 4 -70 {-half} 70 {-half} {{}}", f"L 4 70 {-half} 70 {half} {{}}",
+             f"L 4 70 {half} -70 {half} {{}}", f"L 4 -70 {half} -70 {-half} {{}}"]
+    place = {}
+    for index, (net, _) in enumerate(inputs):
+        place[net] = (-90, -half + 30 + 20 * index)
+    for index, (net, _) in enumerate(outputs):
+        place[net] = (90, -half + 30 + 20 * index)
+
+    boxes = []
+    for net, kind in PORTS:
+        x, y = place[net]
+        edge = -70 if x < 0 else 70
+        lines.append(f"L 7 {x} {y} {edge} {y} {{}}")
+        if x < 0:
+            lines.append(f"T {{{net}}} -65 {y - 6} 0 0 0.15 0.15 {{}}")
+        else:
+            lines.append(f"T {{{net}}} 65 {y - 6} 0 1 0.15 0.15 {{}}")
+        boxes.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={net} dir={kind}}}")
+    lines.append(f"T {{@symname}} -50 {-half - 20} 0 0 0.2 0.2 {{}}")
+    lines.append(f"T {{@name}} -50 {half + 5} 0 0 0.2 0.2 {{}}")
+
+    head = (HEAD + 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n'
+            "V {}\nS {}\nE {}\n")
+    return head + "\n".join(lines + boxes) + "\n"
 
 
 def main():

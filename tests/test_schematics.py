@@ -89,3 +89,18 @@ def test_junction_numbers_as_written():
     sheet = schematic.Sheet("probe", [("VDD", "inout")])
     sheet.mos("MD", "pfet_01v8_lvt", "d", "g", "VDD", "VDD", 373, 4, 4, at=(0, 0))
     assert "ad=54.085\npd=374.16\nas=81.1275\nps=561.24\n" in sheet.lines[0]
+
+
+def test_trim_array_junctions():
+    import gen_trim_array
+    # the unit source, as in test_junctions_four_fingers, and its switch
+    assert gen_trim_array.junctions(160, 4) == pytest.approx((23.2, 34.8, 161.16, 241.74))
+    assert gen_trim_array.junctions(6, 1) == pytest.approx((1.74, 1.74, 12.58, 12.58))
+
+
+def test_trim_array_as_drawn():
+    import gen_trim_array
+    text = gen_trim_array.schematic()
+    assert "capa.sym" not in text
+    assert text.count("name=Msrc_b") == 127
+    assert text.count("name=Msrc_dummy") == 53
