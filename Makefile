@@ -4,9 +4,9 @@ CELLS := ref_mirror main_source trim_array sense_res cmfb_amp sink predriver hbr
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all netlists cosim test calibrate clean
+.PHONY: all netlists cosim test calibrate clean layout layout-png array-rails
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -31,3 +31,21 @@ clean:
 # One calibration at tt from code 0, nominal Iref and load
 calibrate: all
 	signoff sim signoff/abbcal.toml calibrate --corner tt --at iref=100u --at rload=50 --at start_code=0
+
+# Trim array layout, drawn by Magic with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/trim_array.gds
+
+build/layout/trim_array.gds: layout/trim_array.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trim_array.tcl </dev/null >magic.log 2>&1
+	@grep -q '^LAYOUT WRITTEN$$' build/layout/magic.log && test -s $@ || { echo "see build/layout/magic.log"; rm -f $@; exit 1; }
+
+layout-png: build/layout/trim_array.gds
+	LAYOUT=$< PNG=doc/trim_array_layout.png klayout -zz -r layout/trim_array_png.py
+
+# Mean VDD at each bit's unit sources, from the rc-extracted array
+array-rails: netlists layout
+	signoff sim signoff/trim_array.toml array_rails -j 2
