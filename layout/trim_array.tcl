@@ -171,29 +171,40 @@ rect metal3 -8 -14 [expr {$width + 8}] -8
 box values [expr {$width / 2 - 1}] -14 [expr {$width / 2 + 1}] -8
 label vsrc c metal3
 
-# VDD: the m5 row straps run out to side bars in m4 and m5, which are fed at
-# their middle from one trunk, so that both sides of the mesh see the same feed.
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$row * $pitch_y}]
-    rect metal5 -30 [expr {$y + 1.0}] 0 [expr {$y + 42.0}]
-    rect metal5 $width [expr {$y + 1.0}] [expr {$width + 30}] [expr {$y + 42.0}]
-}
-foreach left [list -30 [expr {$width + 3}]] {
-    rect metal4 $left 0 [expr {$left + 27}] $height
-    rect metal5 $left 0 [expr {$left + 27}] $height
-    for {set y 10} {$y < $height} {incr y 20} {
-        via via4 [expr {$left + 13.5}] $y 20 4
+# VDD: the m5 row straps run out to side bars, which are fed at their middle
+# by a trunk from the one VDD port, so that both sides of the mesh see the
+# same feed. Side bars, trunk and top bar are met4 and met5 joined by via4.
+proc bar {x1 y1 x2 y2} {
+    rect metal4 $x1 $y1 $x2 $y2
+    rect metal5 $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        for {set x [expr {$x1 + 10}]} {$x < $x2 - 5} {set x [expr {$x + 20}]} {
+            via via4 $x [expr {($y1 + $y2) / 2.0}] 4 [expr {$y2 - $y1 - 4}]
+        }
+    } else {
+        for {set y [expr {$y1 + 10}]} {$y < $y2 - 5} {set y [expr {$y + 20}]} {
+            via via4 [expr {($x1 + $x2) / 2.0}] $y [expr {$x2 - $x1 - 4}] 4
+        }
     }
 }
-# Magic marks the middle of a top cell over 500 um wide as low tap density,
-# so the trunk is kept narrow enough to stay under that.
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $pitch_y}]
+    rect metal5 -22 [expr {$y + 1.0}] 0 [expr {$y + 42.0}]
+    rect metal5 $width [expr {$y + 1.0}] [expr {$width + 22}] [expr {$y + 42.0}]
+}
 set middle [expr {$height / 2}]
-rect metal5 -42 [expr {$middle - 6}] -30 [expr {$middle + 6}]
-rect metal5 [expr {$width + 30}] [expr {$middle - 6}] [expr {$width + 42}] [expr {$middle + 6}]
-rect metal5 -42 [expr {$middle - 6}] -32 [expr {$height + 18}]
-rect metal5 [expr {$width + 32}] [expr {$middle - 6}] [expr {$width + 42}] [expr {$height + 18}]
-rect metal5 -42 [expr {$height + 8}] [expr {$width + 42}] [expr {$height + 18}]
-box values [expr {$width / 2 - 2}] [expr {$height + 11}] [expr {$width / 2 + 2}] [expr {$height + 15}]
+set top [expr {$height + 48}]
+bar -22 0 -2 $height
+bar [expr {$width + 2}] 0 [expr {$width + 22}] $height
+
+# Magic marks the middle of a top cell over 500 um wide as low tap density,
+# so the trunk stays inside that width.
+bar -42 [expr {$middle - 9}] -24 $top
+bar [expr {$width + 24}] [expr {$middle - 9}] [expr {$width + 42}] $top
+bar -24 [expr {$middle - 9}] -22 [expr {$middle + 9}]
+bar [expr {$width + 22}] [expr {$middle - 9}] [expr {$width + 24}] [expr {$middle + 9}]
+bar -24 [expr {$height + 8}] [expr {$width + 24}] $top
+box values [expr {$width / 2 - 2}] [expr {$top - 4}] [expr {$width / 2 + 2}] $top
 label VDD c metal5
 
 save trim_array
