@@ -58,14 +58,18 @@ magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt switch w 6 l 0.35 nf 1
 set source_cell [instance list celldef source]
 set switch_cell [instance list celldef switch]
 
-# Tracks in the channel above each row (y in the unit), and the track of each bit
-set vsrc_landing 43.3
-set vbp_track 44.55
-proc code_track {bit} { return [expr {45.6 + 0.8 * $bit}] }
+# The channel above each row (y in the unit), from the bottom: the vbp track,
+# a VDD track and the code tracks in m2, then the vsrc rail in m3. The VDD
+# track and the m3 over it keep the code lines off vbp, whose 1.1 nF of gates
+# would otherwise take a kick from every code edge and hold it for microseconds.
+set vsrc_landing 39.9
+set vbp_track 42.9
+set shield_track 44.15
+proc code_track {bit} { return [expr {45.35 + 0.8 * $bit}] }
 
 # One unit: the source centred at (10, 21.5), its switch beside it at (21.27, 37.5)
 proc unit {name dummy} {
-    global source_cell switch_cell pitch_x pitch_y
+    global source_cell switch_cell pitch_x pitch_y shield_track
     load $name -quiet
     rect nwell 0 0 $pitch_x $pitch_y
     getcell $source_cell child 0 0 parent 10 21.5
@@ -86,7 +90,7 @@ proc unit {name dummy} {
     rect metal2 19.4 38.6 20.6 39.4
     via via1 20.38 39
     ring_tap 20.38 39
-    rect metal3 0.7 1.0 19.3 42.0
+    rect metal3 0.7 1.0 19.3 44.65
     rect metal4 0.7 0 19.3 $pitch_y
     rect metal5 0 1.0 $pitch_x 42.0
     foreach x {5 15} {
@@ -94,6 +98,7 @@ proc unit {name dummy} {
             via via3 $x $y 0.32 0.32
             via via4 $x $y 1.18 1.18
         }
+        via via2 $x $shield_track 0.28 0.28
     }
 
     # source drain to switch
@@ -111,11 +116,10 @@ proc unit {name dummy} {
         ring_tap 20.38 40.82
         rect metal2 20.5 38.6 21.78 40.09
     } else {
-        # gate risers and the drain's m2 up to the channel
-        rect metal1 9.86 41.705 10.14 44.9
+        # gate risers up to the channel, and the drain's m3 up to the vsrc rail
+        rect metal1 9.86 41.705 10.14 43.2
         rect metal1 21.13 40.705 21.41 [expr {[code_track 6] + 0.2}]
-        rect metal2 21.44 39.7 21.74 43.0
-        rect metal2 21.35 42.9 21.83 43.7
+        rect metal3 21.44 39.7 21.74 45.5
     }
     save $name
 }
@@ -145,13 +149,15 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # Rows: vsrc rail in m3 between its two spines, vbp and code tracks in m2
-# out to their spines on the left
+# out to their spines on the left, with a VDD spine between vbp and the code lines
 set spines {vbp code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6}
+proc spine {index} { return [expr {$index ? -13 - 2 * $index : -11}] }
 for {set row 1} {$row < $rows - 1} {incr row} {
     set y [expr {$row * $pitch_y}]
-    rect metal3 -8 [expr {$y + 42.6}] [expr {$width + 8}] [expr {$y + 50.6}]
+    rect metal3 -8 [expr {$y + 45.05}] [expr {$width + 8}] [expr {$y + 50.8}]
+    rect metal2 -9.5 [expr {$y + $shield_track - 0.4}] $width [expr {$y + $shield_track + 0.4}]
     foreach net $spines track [list $vbp_track {*}[lmap bit {0 1 2 3 4 5 6} {code_track $bit}]] index {0 1 2 3 4 5 6 7} {
-        set left [expr {-11 - 2 * $index}]
+        set left [spine $index]
         set h [expr {$net eq "vbp" ? 0.25 : 0.2}]
         rect metal2 $left [expr {$y + $track - $h}] $width [expr {$y + $track + $h}]
         via via2 [expr {$left + 0.5}] [expr {$y + $track}] 0.3 0.28
@@ -160,10 +166,14 @@ for {set row 1} {$row < $rows - 1} {incr row} {
 
 # spines and their labels at the bottom
 foreach net $spines index {0 1 2 3 4 5 6 7} {
-    set left [expr {-11 - 2 * $index}]
+    set left [spine $index]
     rect metal3 $left -20 [expr {$left + 1}] [expr {($rows - 1) * $pitch_y}]
     box values $left -20 [expr {$left + 1}] -19
     label $net c metal3
+}
+rect metal3 -13 0 -12 [expr {($rows - 1) * $pitch_y}]
+for {set y 10} {$y < ($rows - 1) * $pitch_y} {incr y 50} {
+    via via3 -12.5 $y 0.32 0.32
 }
 rect metal3 -8 -14 -2 [expr {($rows - 1) * $pitch_y}]
 rect metal3 [expr {$width + 2}] -14 [expr {$width + 8}] [expr {($rows - 1) * $pitch_y}]
@@ -177,7 +187,9 @@ label vsrc c metal3
 proc bar {x1 y1 x2 y2} {
     rect metal4 $x1 $y1 $x2 $y2
     rect metal5 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
+    if {min($x2 - $x1, $y2 - $y1) < 6} {
+        return
+    } elseif {$x2 - $x1 > $y2 - $y1} {
         for {set x [expr {$x1 + 10}]} {$x < $x2 - 5} {set x [expr {$x + 20}]} {
             via via4 $x [expr {($y1 + $y2) / 2.0}] 4 [expr {$y2 - $y1 - 4}]
         }
