@@ -8,9 +8,9 @@ abbcal_subdrive trim array steps at every code, vsrc held where the driver holds
 .options klu
 
 * vsrc as the whole driver holds it at code 48 with 100 uA and 50 ohm: drift.sp's
-* circuit at a fixed code, one operating point, signoff sim at each corner on the
-* schematic netlists (tt 1.1188 V, ss_cold 1.1328 V, ff_hot 1.1132 V). The corners
-* differ in supply, so vdd picks the value.
+* circuit at that code, one operating point through signoff sim at each corner, on
+* the schematic netlists of commit fe583c6 (tt 1.1188 V, ss_cold 1.1328 V, ff_hot
+* 1.1132 V). The corners differ in supply, so vdd picks the value.
 .param vsrc_held={vdd < 1.71 ? 1.1328 : (vdd > 1.89 ? 1.1132 : 1.1188)}
 
 vdd VDD 0 {vdd}
