@@ -17,7 +17,7 @@ How it is measured
 
 ``make array-rails`` runs the command bench ``array_rails`` (``scripts/array_rails.py``) through
 ``signoff sim`` at tt, ss_cold and ff_hot. It simulates the rc-extracted layout netlist of
-``signoff/trim_array.toml`` (Magic's resistance extraction, 63,042 wire resistors) with every code
+``signoff/trim_array.toml`` (Magic's resistance extraction, 85,789 wire resistors) with every code
 line low, vbp from the reference mirror at 100 uA and vsrc held as in ``benches/array_steps.sp``.
 It then reads the VDD node at the source of each of the 508 unit fingers, averages the four
 fingers of each unit, and compares each bit's mean with the mean of all other units. The bit is
@@ -26,24 +26,24 @@ found from the code line of the switch that each unit's drain reaches.
 Results
 -------
 
-Run of commit 9d817b5, extracted layout, all 127 units on:
+Run of commit 7d85b8f, extracted layout, all 127 units on:
 
 ============  ==============  =============  ==============
 Figure        tt              ss_cold        ff_hot
 ============  ==============  =============  ==============
 Array current 5.429 mA        5.300 mA       5.527 mA
-Largest drop  1.235 mV        1.206 mV       1.257 mV
-Bit 0         -0.0063 mV      -0.0062 mV     -0.0065 mV
-Bit 1         -0.0014 mV      -0.0013 mV     -0.0014 mV
+Largest drop  1.236 mV        1.207 mV       1.259 mV
+Bit 0         -0.0066 mV      -0.0064 mV     -0.0067 mV
+Bit 1         -0.0016 mV      -0.0016 mV     -0.0016 mV
 Bit 2         -0.0007 mV      -0.0007 mV     -0.0007 mV
-Bit 3         +0.0002 mV      +0.0002 mV     +0.0002 mV
-Bit 4         -0.0006 mV      -0.0006 mV     -0.0007 mV
-Bit 5         +0.0009 mV      +0.0009 mV     +0.0009 mV
+Bit 3         +0.0000 mV      +0.0000 mV     +0.0000 mV
+Bit 4         -0.0007 mV      -0.0007 mV     -0.0007 mV
+Bit 5         +0.0010 mV      +0.0010 mV     +0.0010 mV
 Bit 6         -0.0001 mV      -0.0001 mV     -0.0001 mV
 ============  ==============  =============  ==============
 
 The bit rows give the mean VDD at that bit's sources less the mean at all other units. The worst is
-bit 0, the single unit beside the centre, at 6.5 uV, an eighth of the 0.05 mV budget. Bit 6 on its
+bit 0, the single unit beside the centre, at 6.7 uV, an eighth of the 0.05 mV budget. Bit 6 on its
 checkerboard sees the same mean as the rest within 0.1 uV.
 
 The largest drop is from the VDD port to the farthest source. Most of it lies in the trunk between
