@@ -4,9 +4,9 @@ CELLS := ref_mirror main_source trim_array sense_res cmfb_amp sink predriver hbr
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all netlists cosim test calibrate clean crossings layout layout-png array-rails
+.PHONY: all netlists cosim test calibrate clean crossings layout layout-png array-rails merged
 
-all: netlists cosim layout
+all: netlists cosim layout merged
 
 netlists: $(NETLISTS)
 
@@ -45,6 +45,13 @@ build/layout/trim_array.gds: layout/trim_array.tcl
 
 layout-png: build/layout/trim_array.gds
 	LAYOUT=$< PNG=doc/trim_array_layout.png klayout -zz -r layout/trim_array_png.py
+
+# Extracted trim array with its parallel fingers merged, for the whole-IP benches
+merged: build/merged/trim_array.spice
+
+build/merged/trim_array.spice: build/layout/trim_array.gds build/xschem/trim_array.spice scripts/merge_fingers.py
+	signoff extract layout/extract_c.toml trim_array
+	python3 scripts/merge_fingers.py build/extracted/trim_array.spice $@
 
 # Mean VDD at each bit's unit sources, from the rc-extracted array
 array-rails: netlists layout
