@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 CELLS = ("ref_mirror", "main_source", "cmfb_amp", "sink",
-         "hbridge", "predriver", "phase_gen", "sc_comparator")
+         "hbridge", "predriver")
 
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
 

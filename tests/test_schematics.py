@@ -27,7 +27,7 @@ def test_committed_files_match(script):
 
 @pytest.mark.parametrize("script, name, before, after", [
     (GENERATORS[0], "predriver.sch", "\nW=8\n", "\nW=9\n"),
-    (GENERATORS[0], "sc_comparator.sym", "dir=out", "dir=inout"),
+    (GENERATORS[0], "cmfb_amp.sym", "dir=out", "dir=inout"),
     (GENERATORS[1], "trim_array.sch", "lab=vsrc", "lab=vsrc_x"),
 ])
 def test_changed_copy_is_caught(tmp_path, script, name, before, after):
