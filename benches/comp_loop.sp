@@ -36,7 +36,7 @@ COUTN outn 0 2p
 * operating point is undisturbed. V5/(V6 - V5) is then the loop gain of the
 * buffer, less a common-mode term that is negligible at its unity-gain frequency.
 VTEST vbias vbias_test dc 0 ac 1
-Xc vdd 0 outp outn vrefp vbias_test ibn_upper en s1 s1 s1 s2 s2_b out sc_comparator
+Xc vdd 0 outp outn vrefp vbias_test ibn_upper en s1 s1 s1 s2 s2_b s2 out sc_comparator
 CL out 0 5f
 
 .control

@@ -22,7 +22,7 @@ VCLK clk_src 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
 RCLK clk_src clk 50
 VEN en_src 0 {vdd}
 REN en_src en 1k
-Xphase vdd 0 clk ibn_phase en s1a s1b s1c s2 s2_b smp phase_gen
+Xphase vdd 0 clk ibn_phase en s1a s1b s1c s2 s2_b share smp phase_gen
 
 * window edges
 VVRP vrefp_src 0 503m
@@ -47,8 +47,8 @@ RNL outn_lower_src outn_lower 25
 CNL outn_lower 0 2p
 
 * comparators and logic input load
-Xupper vdd 0 outp_upper outn_upper vrefp vbias ibn_upper en s1a s1b s1c s2 s2_b out_upper sc_comparator
-Xlower vdd 0 outp_lower outn_lower vrefn vbias ibn_lower en s1a s1b s1c s2 s2_b out_lower sc_comparator
+Xupper vdd 0 outp_upper outn_upper vrefp vbias ibn_upper en s1a s1b s1c s2 s2_b share out_upper sc_comparator
+Xlower vdd 0 outp_lower outn_lower vrefn vbias ibn_lower en s1a s1b s1c s2 s2_b share out_lower sc_comparator
 CLU out_upper 0 5f
 CLL out_lower 0 5f
 

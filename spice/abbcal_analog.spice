@@ -32,9 +32,9 @@ xcmfb VDD VSS vmid VCM ib_cmfb vg cmfb_amp
 xsink vsnk vg VSS sink
 
 * window comparators
-xphase VDD VSS CLK ibn_phase hold_buf s1a s1b s1c s2 s2_b smp_raw phase_gen
-xcmp_hi VDD VSS OUTP OUTN VREFP vbias ibn_cmp_hi hold_buf s1a s1b s1c s2 s2_b cmp_hi_raw sc_comparator
-xcmp_lo VDD VSS OUTP OUTN VREFN vbias ibn_cmp_lo hold_buf s1a s1b s1c s2 s2_b cmp_lo_raw sc_comparator
+xphase VDD VSS CLK ibn_phase hold_buf s1a s1b s1c s2 s2_b share smp_raw phase_gen
+xcmp_hi VDD VSS OUTP OUTN VREFP vbias ibn_cmp_hi hold_buf s1a s1b s1c s2 s2_b share cmp_hi_raw sc_comparator
+xcmp_lo VDD VSS OUTP OUTN VREFN vbias ibn_cmp_lo hold_buf s1a s1b s1c s2 s2_b share cmp_lo_raw sc_comparator
 
 * logic inputs
 xsmp smp_raw VSS VSS VDD VDD smp sky130_fd_sc_hd__buf_1

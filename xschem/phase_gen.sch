@@ -114,6 +114,60 @@ N 2170 -1760 2220 -1760 {}
 N 2220 -1760 2280 -1760 {}
 N 2220 -1760 2220 -1730 {}
 N 2340 -1760 2390 -1760 {}
+N 2460 -1880 2440 -1880 {}
+N 2440 -1880 2440 -1760 {}
+N 2440 -1760 2440 -1640 {}
+N 2440 -1640 2460 -1640 {}
+N 2500 -1850 2500 -1760 {}
+N 2500 -1760 2500 -1670 {}
+N 2500 -1880 2500 -1910 {}
+N 2500 -1910 2500 -1930 {}
+N 2500 -1640 2500 -1610 {}
+N 2500 -1610 2500 -1590 {}
+N 2390 -1760 2440 -1760 {}
+N 2500 -1760 2570 -1760 {}
+N 2600 -1740 2600 -1720 {}
+N 2760 -1880 2740 -1880 {}
+N 2740 -1880 2740 -1760 {}
+N 2740 -1760 2740 -1640 {}
+N 2740 -1640 2760 -1640 {}
+N 2800 -1850 2800 -1760 {}
+N 2800 -1760 2800 -1670 {}
+N 2800 -1880 2800 -1910 {}
+N 2800 -1910 2800 -1930 {}
+N 2800 -1640 2800 -1610 {}
+N 2800 -1610 2800 -1590 {}
+N 2630 -1760 2680 -1760 {}
+N 2680 -1760 2740 -1760 {}
+N 2680 -1760 2680 -1730 {}
+N 2800 -1760 2850 -1760 {}
+N 2920 -1880 2900 -1880 {}
+N 2900 -1880 2900 -1760 {}
+N 2900 -1760 2900 -1640 {}
+N 2900 -1640 2920 -1640 {}
+N 2960 -1850 2960 -1760 {}
+N 2960 -1760 2960 -1670 {}
+N 2960 -1880 2960 -1910 {}
+N 2960 -1910 2960 -1930 {}
+N 2960 -1640 2960 -1610 {}
+N 2960 -1610 2960 -1590 {}
+N 2850 -1760 2900 -1760 {}
+N 2960 -1760 3030 -1760 {}
+N 3060 -1740 3060 -1720 {}
+N 3220 -1880 3200 -1880 {}
+N 3200 -1880 3200 -1760 {}
+N 3200 -1760 3200 -1640 {}
+N 3200 -1640 3220 -1640 {}
+N 3260 -1850 3260 -1760 {}
+N 3260 -1760 3260 -1670 {}
+N 3260 -1880 3260 -1910 {}
+N 3260 -1910 3260 -1930 {}
+N 3260 -1640 3260 -1610 {}
+N 3260 -1610 3260 -1590 {}
+N 3090 -1760 3140 -1760 {}
+N 3140 -1760 3200 -1760 {}
+N 3140 -1760 3140 -1730 {}
+N 3260 -1760 3310 -1760 {}
 N 1120 -1420 1120 -1450 {}
 N 1120 -1450 1120 -1470 {}
 N 1240 -1420 1240 -1450 {}
@@ -196,68 +250,132 @@ N 2160 -1180 2160 -1150 {}
 N 2160 -1150 2160 -1130 {}
 N 2040 -1300 2100 -1300 {}
 N 2160 -1300 2220 -1300 {}
-N 2520 -1440 2520 -1470 {}
-N 2520 -1470 2520 -1490 {}
-N 2520 -1200 2520 -1170 {}
-N 2520 -1170 2520 -1150 {}
-N 2640 -1200 2640 -1170 {}
-N 2640 -1170 2640 -1150 {}
-N 2520 -1360 2540 -1360 {}
-N 2520 -1410 2520 -1390 {}
-N 2520 -1330 2520 -1280 {}
-N 2520 -1280 2520 -1230 {}
-N 2520 -1280 2640 -1280 {}
-N 2640 -1280 2640 -1230 {}
-N 2640 -1280 2700 -1280 {}
+N 2320 -1420 2320 -1450 {}
+N 2320 -1450 2320 -1470 {}
+N 2440 -1420 2440 -1450 {}
+N 2440 -1450 2440 -1470 {}
+N 2320 -1160 2320 -1130 {}
+N 2320 -1130 2320 -1110 {}
+N 2320 -1260 2350 -1260 {}
+N 2320 -1390 2320 -1340 {}
+N 2320 -1340 2440 -1340 {}
+N 2440 -1340 2440 -1390 {}
+N 2320 -1340 2320 -1290 {}
+N 2320 -1230 2320 -1190 {}
+N 1930 -1510 2260 -1510 {}
+N 2260 -1510 2260 -1420 {}
+N 2260 -1420 2280 -1420 {}
+N 2260 -1420 2260 -1260 {}
+N 2260 -1260 2280 -1260 {}
+N 2540 -1420 2520 -1420 {}
+N 2520 -1420 2520 -1300 {}
+N 2520 -1300 2520 -1180 {}
+N 2520 -1180 2540 -1180 {}
+N 2580 -1390 2580 -1300 {}
+N 2580 -1300 2580 -1210 {}
+N 2580 -1420 2580 -1450 {}
+N 2580 -1450 2580 -1470 {}
+N 2580 -1180 2580 -1150 {}
+N 2580 -1150 2580 -1130 {}
+N 2440 -1340 2520 -1340 {}
+N 2580 -1300 2640 -1300 {}
+N 2740 -1420 2720 -1420 {}
+N 2720 -1420 2720 -1300 {}
+N 2720 -1300 2720 -1180 {}
+N 2720 -1180 2740 -1180 {}
+N 2780 -1390 2780 -1300 {}
+N 2780 -1300 2780 -1210 {}
+N 2780 -1420 2780 -1450 {}
+N 2780 -1450 2780 -1470 {}
+N 2780 -1180 2780 -1150 {}
+N 2780 -1150 2780 -1130 {}
+N 2390 -1760 2390 -1570 {}
+N 2390 -1570 2720 -1570 {}
+N 2720 -1570 2720 -1420 {}
+N 2920 -1420 2920 -1450 {}
+N 2920 -1450 2920 -1470 {}
+N 3040 -1420 3040 -1450 {}
+N 3040 -1450 3040 -1470 {}
+N 2920 -1160 2920 -1130 {}
+N 2920 -1130 2920 -1110 {}
+N 2920 -1260 2950 -1260 {}
+N 2780 -1300 2860 -1300 {}
+N 2880 -1420 2860 -1420 {}
+N 2860 -1420 2860 -1300 {}
+N 2860 -1300 2860 -1260 {}
+N 2860 -1260 2880 -1260 {}
+N 2920 -1390 2920 -1340 {}
+N 2920 -1340 3040 -1340 {}
+N 3040 -1340 3040 -1390 {}
+N 2920 -1340 2920 -1290 {}
+N 2920 -1230 2920 -1190 {}
+N 2850 -1760 2850 -1600 {}
+N 2850 -1600 2980 -1600 {}
+N 2980 -1600 2980 -1420 {}
+N 2980 -1420 3000 -1420 {}
+N 2980 -1420 2980 -1160 {}
+N 2980 -1160 2960 -1160 {}
+N 3120 -1420 3100 -1420 {}
+N 3100 -1420 3100 -1300 {}
+N 3100 -1300 3100 -1180 {}
+N 3100 -1180 3120 -1180 {}
+N 3160 -1390 3160 -1300 {}
+N 3160 -1300 3160 -1210 {}
+N 3160 -1420 3160 -1450 {}
+N 3160 -1450 3160 -1470 {}
+N 3160 -1180 3160 -1150 {}
+N 3160 -1150 3160 -1130 {}
+N 3040 -1340 3100 -1340 {}
+N 3160 -1300 3220 -1300 {}
+N 3420 -1440 3420 -1470 {}
+N 3420 -1470 3420 -1490 {}
+N 3420 -1200 3420 -1170 {}
+N 3420 -1170 3420 -1150 {}
+N 3540 -1200 3540 -1170 {}
+N 3540 -1170 3540 -1150 {}
+N 3420 -1360 3440 -1360 {}
+N 3420 -1410 3420 -1390 {}
+N 3420 -1330 3420 -1280 {}
+N 3420 -1280 3420 -1230 {}
+N 3420 -1280 3540 -1280 {}
+N 3540 -1280 3540 -1230 {}
+N 3540 -1280 3600 -1280 {}
 N 1000 -1420 1000 -1540 {}
-N 1000 -1540 2460 -1540 {}
-N 2460 -1540 2460 -1440 {}
-N 2460 -1440 2480 -1440 {}
-N 2460 -1440 2460 -1200 {}
-N 2460 -1200 2480 -1200 {}
-N 2390 -1760 2430 -1760 {}
-N 2430 -1760 2430 -1360 {}
-N 2430 -1360 2480 -1360 {}
-N 2430 -1360 2430 -1140 {}
-N 2430 -1140 2580 -1140 {}
-N 2580 -1140 2580 -1200 {}
-N 2580 -1200 2600 -1200 {}
-N 2780 -1400 2760 -1400 {}
-N 2760 -1400 2760 -1280 {}
-N 2760 -1280 2760 -1160 {}
-N 2760 -1160 2780 -1160 {}
-N 2820 -1370 2820 -1280 {}
-N 2820 -1280 2820 -1190 {}
-N 2820 -1400 2820 -1430 {}
-N 2820 -1430 2820 -1450 {}
-N 2820 -1160 2820 -1130 {}
-N 2820 -1130 2820 -1110 {}
-N 2700 -1280 2760 -1280 {}
-N 2900 -1400 2880 -1400 {}
-N 2880 -1400 2880 -1280 {}
-N 2880 -1280 2880 -1160 {}
-N 2880 -1160 2900 -1160 {}
-N 2940 -1370 2940 -1280 {}
-N 2940 -1280 2940 -1190 {}
-N 2940 -1400 2940 -1430 {}
-N 2940 -1430 2940 -1450 {}
-N 2940 -1160 2940 -1130 {}
-N 2940 -1130 2940 -1110 {}
-N 2820 -1280 2880 -1280 {}
-N 2940 -1280 3000 -1280 {}
-N 2780 -1000 2760 -1000 {}
-N 2760 -1000 2760 -880 {}
-N 2760 -880 2760 -760 {}
-N 2760 -760 2780 -760 {}
-N 2820 -970 2820 -880 {}
-N 2820 -880 2820 -790 {}
-N 2820 -1000 2820 -1030 {}
-N 2820 -1030 2820 -1050 {}
-N 2820 -760 2820 -730 {}
-N 2820 -730 2820 -710 {}
-N 2700 -1280 2700 -880 {}
-N 2700 -880 2760 -880 {}
-N 2820 -880 2880 -880 {}
+N 1000 -1540 3360 -1540 {}
+N 3360 -1540 3360 -1440 {}
+N 3360 -1440 3380 -1440 {}
+N 3360 -1440 3360 -1200 {}
+N 3360 -1200 3380 -1200 {}
+N 3310 -1760 3330 -1760 {}
+N 3330 -1760 3330 -1360 {}
+N 3330 -1360 3380 -1360 {}
+N 3330 -1360 3330 -1140 {}
+N 3330 -1140 3480 -1140 {}
+N 3480 -1140 3480 -1200 {}
+N 3480 -1200 3500 -1200 {}
+N 3680 -1400 3660 -1400 {}
+N 3660 -1400 3660 -1280 {}
+N 3660 -1280 3660 -1160 {}
+N 3660 -1160 3680 -1160 {}
+N 3720 -1370 3720 -1280 {}
+N 3720 -1280 3720 -1190 {}
+N 3720 -1400 3720 -1430 {}
+N 3720 -1430 3720 -1450 {}
+N 3720 -1160 3720 -1130 {}
+N 3720 -1130 3720 -1110 {}
+N 3600 -1280 3660 -1280 {}
+N 3800 -1400 3780 -1400 {}
+N 3780 -1400 3780 -1280 {}
+N 3780 -1280 3780 -1160 {}
+N 3780 -1160 3800 -1160 {}
+N 3840 -1370 3840 -1280 {}
+N 3840 -1280 3840 -1190 {}
+N 3840 -1400 3840 -1430 {}
+N 3840 -1430 3840 -1450 {}
+N 3840 -1160 3840 -1130 {}
+N 3840 -1130 3840 -1110 {}
+N 3720 -1280 3780 -1280 {}
+N 3840 -1280 3900 -1280 {}
 N 1240 -980 1240 -1010 {}
 N 1240 -1010 1240 -1030 {}
 N 1160 -870 1100 -870 {}
@@ -664,7 +782,151 @@ C {lab_pin.sym} 2340 -1590 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2260 -1760 0 0 {name=l36 sig_type=std_logic lab=rc3b}
 C {lab_pin.sym} 2220 -1670 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2380 -1760 0 0 {name=l38 sig_type=std_logic lab=ph3}
-T {R1 to R3 about 19 kohm, C1 to C3 about 100 fF: 2.2 ns a step
+C {sky130_fd_pr/pfet_01v8.sym} 2480 -1880 0 0 {name=MPD4a
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 -1640 0 0 {name=MND4a
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2500 -1930 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2500 -1590 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2600 -1760 3 0 {name=R4
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_wire.sym} 2550 -1760 0 0 {name=l41 sig_type=std_logic lab=rc4a}
+C {lab_pin.sym} 2600 -1720 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 -1700 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 -1880 0 0 {name=MPD4b
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 -1640 0 0 {name=MND4b
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2800 -1930 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2800 -1590 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2720 -1760 0 0 {name=l45 sig_type=std_logic lab=rc4b}
+C {lab_pin.sym} 2680 -1670 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2840 -1760 0 0 {name=l47 sig_type=std_logic lab=ph4}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -1880 0 0 {name=MPD5a
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -1640 0 0 {name=MND5a
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2960 -1930 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2960 -1590 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3060 -1760 3 0 {name=R5
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_wire.sym} 3010 -1760 0 0 {name=l50 sig_type=std_logic lab=rc5a}
+C {lab_pin.sym} 3060 -1720 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3140 -1700 0 0 {name=C5 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 -1880 0 0 {name=MPD5b
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 -1640 0 0 {name=MND5b
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3260 -1930 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3260 -1590 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3180 -1760 0 0 {name=l54 sig_type=std_logic lab=rc5b}
+C {lab_pin.sym} 3140 -1670 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3300 -1760 0 0 {name=l56 sig_type=std_logic lab=ph5}
+T {R1 to R5 about 19 kohm, C1 to C5 about 100 fF: 2.2 ns a step
 at tt, 2.9 ns at ss -40 C. Poly RC drifts less over corners
 than gate delay, so the inverters are minimum.} 1100 -1600 0 0 0.2 0.2 {}
 T {switch phases} 1060 -1520 0 0 0.3 0.3 {}
@@ -724,11 +986,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -1470 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1240 -1470 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -1110 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1150 -1260 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1120 -1210 0 0 {name=l43 sig_type=std_logic lab=a_s}
+C {lab_pin.sym} 1120 -1470 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 -1470 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -1110 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1150 -1260 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1120 -1210 0 0 {name=l61 sig_type=std_logic lab=a_s}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -1420 0 0 {name=MPSA
 W=4
 L=0.15
@@ -757,9 +1019,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 -1470 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1360 -1130 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1270 -1340 0 0 {name=l46 sig_type=std_logic lab=s1a_b}
+C {lab_pin.sym} 1360 -1470 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 -1130 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1270 -1340 0 0 {name=l64 sig_type=std_logic lab=s1a_b}
 C {opin.sym} 1400 -1300 0 0 {name=p_s1a lab=s1a}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 -1420 0 0 {name=MPSB1
 W=2
@@ -789,8 +1051,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 -1470 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 -1130 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 -1470 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 -1130 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -1420 0 0 {name=MPSB2
 W=4
 L=0.15
@@ -819,9 +1081,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -1470 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 -1130 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1610 -1300 0 0 {name=l51 sig_type=std_logic lab=s1b_b}
+C {lab_pin.sym} 1700 -1470 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 -1130 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1610 -1300 0 0 {name=l69 sig_type=std_logic lab=s1b_b}
 C {opin.sym} 1760 -1300 0 0 {name=p_s1b lab=s1b}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 -1420 0 0 {name=MPSC1
 W=2
@@ -851,8 +1113,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2040 -1470 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2040 -1130 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2040 -1470 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2040 -1130 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 -1420 0 0 {name=MPSC2
 W=4
 L=0.15
@@ -881,92 +1143,44 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2160 -1470 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2160 -1130 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2070 -1300 0 0 {name=l56 sig_type=std_logic lab=s1c_b}
+C {lab_pin.sym} 2160 -1470 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2160 -1130 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2070 -1300 0 0 {name=l74 sig_type=std_logic lab=s1c_b}
 C {opin.sym} 2220 -1300 0 0 {name=p_s1c lab=s1c}
 T {s1a closes with ph1
 and opens with ph0} 1220 -1100 0 0 0.2 0.2 {}
 T {SB1 SC1 S2I 1/2 predrive the 2/4 output
 drivers: edges of 0.7 ns or less into
 160 fF at ss -40 C} 1500 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -1440 0 0 {name=MPT1
-W=2
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -1420 0 0 {name=MPB1
+W=1
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -1360 0 0 {name=MPT2
-W=2
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -1420 0 0 {name=MPB2
+W=1
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -1200 0 0 {name=MNT1
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 -1200 0 0 {name=MNT2
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 -1490 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2520 -1150 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2640 -1150 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2540 -1360 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 2520 -1400 0 0 {name=l61 sig_type=std_logic lab=t_s}
-C {lab_wire.sym} 2690 -1280 0 0 {name=l62 sig_type=std_logic lab=s2_n}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -1400 0 0 {name=MPS2I
-W=2
-L=0.15
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -1160 0 0 {name=MNS2I
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -1260 0 0 {name=MNB1
 W=1
 L=0.15
 nf=1
@@ -980,9 +1194,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -1450 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 -1110 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -1400 0 0 {name=MPS2O
+C {sky130_fd_pr/nfet_01v8.sym} 2340 -1160 0 1 {name=MNB2
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 -1470 0 1 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2440 -1470 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 -1110 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2350 -1260 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2320 -1210 0 0 {name=l79 sig_type=std_logic lab=b_s}
+C {lab_pin.sym} 2400 -1420 0 0 {name=l80 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2360 -1160 0 1 {name=l81 sig_type=std_logic lab=en}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -1420 0 0 {name=MPS2B
 W=4
 L=0.15
 nf=1
@@ -996,7 +1229,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2920 -1160 0 0 {name=MNS2O
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -1180 0 0 {name=MNS2B
 W=2
 L=0.15
 nf=1
@@ -1010,11 +1243,234 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2940 -1450 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2940 -1110 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2850 -1280 0 0 {name=l67 sig_type=std_logic lab=s2_i}
-C {opin.sym} 3000 -1280 0 0 {name=p_s2 lab=s2}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -1000 0 0 {name=MPS2B
+C {lab_pin.sym} 2580 -1470 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 -1130 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2490 -1340 0 0 {name=l84 sig_type=std_logic lab=s2_b_n}
+C {opin.sym} 2640 -1300 0 0 {name=p_s2_b lab=s2_b}
+T {s2_b opens with ph2, so the plates float
+after S1c has opened, and closes with ph2.
+It stays low while en is low, so neither
+plate loads OUTP or VREF in standby.} 2200 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 -1420 0 0 {name=MPH1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -1180 0 0 {name=MNH1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 -1470 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 -1130 0 1 {name=l86 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -1420 0 0 {name=MPH2
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3020 -1420 0 0 {name=MPH3
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -1260 0 0 {name=MNH2
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -1160 0 1 {name=MNH3
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 -1470 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3040 -1470 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2920 -1110 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2950 -1260 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2840 -1300 0 0 {name=l91 sig_type=std_logic lab=ph3_b}
+C {lab_wire.sym} 2920 -1210 0 0 {name=l92 sig_type=std_logic lab=h_s}
+C {sky130_fd_pr/pfet_01v8.sym} 3140 -1420 0 0 {name=MPH4
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 -1180 0 0 {name=MNH4
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3160 -1470 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3160 -1130 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3070 -1340 0 0 {name=l95 sig_type=std_logic lab=share_b}
+C {opin.sym} 3220 -1300 0 0 {name=p_share lab=share}
+T {share is high from ph3 falling to ph4
+falling, only in phase II: about 2 ns
+after s2_b opens and 2 ns before s2 closes} 2700 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -1440 0 0 {name=MPT1
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -1360 0 0 {name=MPT2
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -1200 0 0 {name=MNT1
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 -1200 0 0 {name=MNT2
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 -1490 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 -1150 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3540 -1150 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3440 -1360 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 3420 -1400 0 0 {name=l100 sig_type=std_logic lab=t_s}
+C {lab_wire.sym} 3590 -1280 0 0 {name=l101 sig_type=std_logic lab=s2_n}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -1400 0 0 {name=MPS2I
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -1160 0 0 {name=MNS2I
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3720 -1450 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720 -1110 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3820 -1400 0 0 {name=MPS2O
 W=4
 L=0.15
 nf=1
@@ -1028,7 +1484,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -760 0 0 {name=MNS2B
+C {sky130_fd_pr/nfet_01v8.sym} 3820 -1160 0 0 {name=MNS2O
 W=2
 L=0.15
 nf=1
@@ -1042,12 +1498,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -1050 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 -710 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {opin.sym} 2880 -880 0 0 {name=p_s2_b lab=s2_b}
-T {s2 rises after ph3 falls and
-drops at once when ph0 rises.
-Series PMOS W 2, pull-downs W 0.5} 2440 -1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3840 -1450 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3840 -1110 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3750 -1280 0 0 {name=l106 sig_type=std_logic lab=s2_i}
+C {opin.sym} 3900 -1280 0 0 {name=p_s2 lab=s2}
+T {s2 closes after ph5 falls and opens at once when ph0 rises.
+Series PMOS W 2, pull-downs W 0.5} 3340 -1060 0 0 0.2 0.2 {}
 T {sample strobe} 1060 -1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 -980 0 0 {name=MPE
 W=2
@@ -1091,11 +1547,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1240 -1030 0 1 {name=l70 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 -980 0 0 {name=l71 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1100 -870 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 -870 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 1210 -920 0 0 {name=l74 sig_type=std_logic lab=bias_s}
+C {lab_pin.sym} 1240 -1030 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -980 0 0 {name=l108 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1100 -870 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 -870 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 1210 -920 0 0 {name=l111 sig_type=std_logic lab=bias_s}
 C {iopin.sym} 1160 -760 0 1 {name=p_ibn lab=ibn}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -720 0 0 {name=MNR
 W=1
@@ -1111,9 +1567,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1560 -670 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 -670 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -740 0 0 {name=CR model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1420 -710 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 -710 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -920 0 0 {name=MPR1
 W=0.84
 L=0.5
@@ -1142,9 +1598,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -970 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 -630 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1380 -800 0 0 {name=l79 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1700 -970 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 -630 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1380 -800 0 0 {name=l116 sig_type=std_logic lab=ramp}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -920 0 0 {name=MPR2
 W=0.84
 L=0.15
@@ -1173,9 +1629,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -970 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1840 -630 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1750 -800 0 0 {name=l82 sig_type=std_logic lab=smp_b}
+C {lab_pin.sym} 1840 -970 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1840 -630 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1750 -800 0 0 {name=l119 sig_type=std_logic lab=smp_b}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -920 0 0 {name=MPR3
 W=2
 L=0.15
@@ -1204,9 +1660,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 -970 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1980 -630 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1890 -800 0 0 {name=l85 sig_type=std_logic lab=smp_1}
+C {lab_pin.sym} 1980 -970 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 -630 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1890 -800 0 0 {name=l122 sig_type=std_logic lab=smp_1}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -920 0 0 {name=MPR4
 W=4
 L=0.15
@@ -1235,9 +1691,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -970 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 -630 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2030 -800 0 0 {name=l88 sig_type=std_logic lab=smp_2}
+C {lab_pin.sym} 2120 -970 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -630 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2030 -800 0 0 {name=l125 sig_type=std_logic lab=smp_2}
 C {opin.sym} 2180 -800 0 0 {name=p_smp lab=smp}
 T {MPE cuts the bias branch
 while disabled} 1330 -1010 0 0 0.2 0.2 {}
@@ -1280,34 +1736,37 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -970 0 1 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 -630 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -970 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -630 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {ipin.sym} 280 -800 0 0 {name=p_en lab=en}
-C {lab_pin.sym} 480 -800 0 1 {name=l91 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 480 -800 0 1 {name=l128 sig_type=std_logic lab=en_b}
 T {E1 minimum: en_b
 drives gates only} 300 -560 0 0 0.2 0.2 {}
 T {wire load estimate} 300 -420 0 0 0.3 0.3 {}
 C {capa.sym} 380 -320 0 0 {name=Cw1 value=60f}
-C {lab_pin.sym} 380 -350 0 0 {name=l92 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 380 -290 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 -350 0 0 {name=l129 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 380 -290 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {capa.sym} 540 -320 0 0 {name=Cw2 value=60f}
-C {lab_pin.sym} 540 -350 0 0 {name=l94 sig_type=std_logic lab=s1b}
-C {lab_pin.sym} 540 -290 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 -350 0 0 {name=l131 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 540 -290 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {capa.sym} 700 -320 0 0 {name=Cw3 value=60f}
-C {lab_pin.sym} 700 -350 0 0 {name=l96 sig_type=std_logic lab=s1c}
-C {lab_pin.sym} 700 -290 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 -350 0 0 {name=l133 sig_type=std_logic lab=s1c}
+C {lab_pin.sym} 700 -290 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {capa.sym} 860 -320 0 0 {name=Cw4 value=60f}
-C {lab_pin.sym} 860 -350 0 0 {name=l98 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 860 -290 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 -350 0 0 {name=l135 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 860 -290 0 0 {name=l136 sig_type=std_logic lab=VSS}
 C {capa.sym} 1020 -320 0 0 {name=Cw5 value=60f}
-C {lab_pin.sym} 1020 -350 0 0 {name=l100 sig_type=std_logic lab=s2_b}
-C {lab_pin.sym} 1020 -290 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -350 0 0 {name=l137 sig_type=std_logic lab=s2_b}
+C {lab_pin.sym} 1020 -290 0 0 {name=l138 sig_type=std_logic lab=VSS}
 C {capa.sym} 1180 -320 0 0 {name=Cw6 value=40f}
-C {lab_pin.sym} 1180 -350 0 0 {name=l102 sig_type=std_logic lab=smp}
-C {lab_pin.sym} 1180 -290 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 -350 0 0 {name=l139 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 1180 -290 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {capa.sym} 1340 -320 0 0 {name=Cw7 value=5f}
-C {lab_pin.sym} 1340 -350 0 0 {name=l104 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 1340 -290 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 -350 0 0 {name=l141 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1340 -290 0 0 {name=l142 sig_type=std_logic lab=VSS}
 C {capa.sym} 1500 -320 0 0 {name=Cw8 value=10f}
-C {lab_pin.sym} 1500 -350 0 0 {name=l106 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 1500 -290 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -350 0 0 {name=l143 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 1500 -290 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 -320 0 0 {name=Cw9 value=60f}
+C {lab_pin.sym} 1660 -350 0 0 {name=l145 sig_type=std_logic lab=share}
+C {lab_pin.sym} 1660 -290 0 0 {name=l146 sig_type=std_logic lab=VSS}

@@ -36,38 +36,52 @@ N 780 -1600 960 -1600 {}
 N 960 -1600 960 -1630 {}
 N 780 -1600 780 -1570 {}
 N 780 -1720 1000 -1720 {}
-N 770 -1480 740 -1480 {}
-N 740 -1480 740 -1420 {}
-N 740 -1420 740 -1360 {}
-N 740 -1360 770 -1360 {}
-N 640 -1420 740 -1420 {}
-N 830 -1480 860 -1480 {}
-N 860 -1480 860 -1420 {}
-N 860 -1420 860 -1360 {}
-N 860 -1360 830 -1360 {}
-N 800 -1480 800 -1450 {}
-N 800 -1360 800 -1340 {}
-N 770 -1260 740 -1260 {}
-N 740 -1260 740 -1200 {}
-N 740 -1200 740 -1140 {}
-N 740 -1140 770 -1140 {}
-N 640 -1200 740 -1200 {}
-N 830 -1260 860 -1260 {}
-N 860 -1260 860 -1200 {}
-N 860 -1200 860 -1140 {}
-N 860 -1140 830 -1140 {}
-N 800 -1260 800 -1230 {}
-N 800 -1140 800 -1120 {}
-N 860 -1420 960 -1420 {}
+N 640 -1500 770 -1500 {}
+N 800 -1500 800 -1480 {}
+N 770 -1380 740 -1380 {}
+N 740 -1380 740 -1320 {}
+N 740 -1320 740 -1260 {}
+N 740 -1260 770 -1260 {}
+N 640 -1320 740 -1320 {}
+N 830 -1380 860 -1380 {}
+N 860 -1380 860 -1320 {}
+N 860 -1320 860 -1260 {}
+N 860 -1260 830 -1260 {}
+N 800 -1380 800 -1360 {}
+N 800 -1260 800 -1240 {}
+N 830 -1500 960 -1500 {}
+N 960 -1500 960 -1420 {}
+N 960 -1420 960 -1320 {}
+N 960 -1320 960 -1200 {}
 N 960 -1420 1070 -1420 {}
-N 860 -1200 960 -1200 {}
-N 960 -1200 960 -1420 {}
+N 860 -1320 960 -1320 {}
 N 640 -1040 770 -1040 {}
-N 800 -1040 800 -1010 {}
+N 800 -1040 800 -1020 {}
+N 960 -1140 960 -1040 {}
+N 960 -1040 960 -880 {}
 N 830 -1040 960 -1040 {}
 N 960 -1040 1070 -1040 {}
-N 960 -1040 960 -1000 {}
-N 960 -970 960 -940 {}
+N 770 -940 740 -940 {}
+N 740 -940 740 -880 {}
+N 740 -880 740 -820 {}
+N 740 -820 770 -820 {}
+N 830 -940 860 -940 {}
+N 860 -940 860 -880 {}
+N 860 -880 860 -820 {}
+N 860 -820 830 -820 {}
+N 860 -880 960 -880 {}
+N 800 -940 800 -920 {}
+N 800 -820 800 -800 {}
+N 480 -1260 460 -1260 {}
+N 460 -1260 460 -1200 {}
+N 460 -1200 460 -1140 {}
+N 460 -1140 480 -1140 {}
+N 420 -1200 460 -1200 {}
+N 520 -1230 520 -1200 {}
+N 520 -1200 520 -1170 {}
+N 520 -1200 580 -1200 {}
+N 520 -1260 520 -1290 {}
+N 520 -1140 520 -1110 {}
 N 1130 -1420 1200 -1420 {}
 N 1130 -1040 1200 -1040 {}
 N 1200 -1420 1200 -1040 {}
@@ -76,6 +90,7 @@ N 1280 -1640 1420 -1640 {}
 N 1420 -1640 2300 -1640 {}
 N 2300 -1640 2680 -1640 {}
 N 2680 -1640 2840 -1640 {}
+N 2840 -1640 3000 -1640 {}
 N 1420 -1610 1420 -1640 {}
 N 1420 -1580 1420 -1610 {}
 N 1200 -1420 1280 -1420 {}
@@ -102,6 +117,7 @@ N 1520 -1060 2300 -1060 {}
 N 2300 -1060 2440 -1060 {}
 N 2440 -1060 2680 -1060 {}
 N 2680 -1060 2840 -1060 {}
+N 2840 -1060 3000 -1060 {}
 N 1560 -1420 1660 -1420 {}
 N 1660 -1420 1660 -1520 {}
 N 1660 -1520 1740 -1520 {}
@@ -147,14 +163,25 @@ N 2780 -1220 2800 -1220 {}
 N 2840 -1330 2840 -1290 {}
 N 2840 -1290 2840 -1250 {}
 N 2840 -1290 2940 -1290 {}
+N 2960 -1360 2940 -1360 {}
+N 2940 -1360 2940 -1290 {}
+N 2940 -1290 2940 -1220 {}
+N 2940 -1220 2960 -1220 {}
+N 3000 -1330 3000 -1290 {}
+N 3000 -1290 3000 -1250 {}
+N 3000 -1290 3100 -1290 {}
 N 2680 -1360 2680 -1390 {}
 N 2680 -1220 2680 -1190 {}
 N 2840 -1360 2840 -1390 {}
 N 2840 -1220 2840 -1190 {}
+N 3000 -1360 3000 -1390 {}
+N 3000 -1220 3000 -1190 {}
 N 2680 -1390 2680 -1640 {}
 N 2840 -1390 2840 -1640 {}
+N 3000 -1390 3000 -1640 {}
 N 2680 -1190 2680 -1060 {}
 N 2840 -1190 2840 -1060 {}
+N 3000 -1190 3000 -1060 {}
 T {switched-capacitor comparator} 0 -2000 0 0 0.5 0.5 {}
 C {iopin.sym} 40 -1880 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} 40 -1850 0 0 {name=p_VSS lab=VSS}
@@ -166,6 +193,7 @@ C {ipin.sym} 40 -1700 0 0 {name=p_s1b lab=s1b}
 C {ipin.sym} 40 -1670 0 0 {name=p_s1c lab=s1c}
 C {ipin.sym} 40 -1640 0 0 {name=p_s2 lab=s2}
 C {ipin.sym} 40 -1610 0 0 {name=p_s2_b lab=s2_b}
+C {ipin.sym} 40 -1580 0 0 {name=p_share lab=share}
 T {bias and enable} 300 -1940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -1780 0 0 {name=M5
 W=0.42
@@ -270,11 +298,27 @@ T {M4 parks pbias at VDD while
 en is low, every source off} 520 -1910 0 0 0.2 0.2 {}
 T {M5 M6 minimum:
 en_b drives gates only} 240 -1640 0 0 0.2 0.2 {}
-T {input network and auto-zero} 300 -1560 0 0 0.3 0.3 {}
-C {ipin.sym} 640 -1420 0 0 {name=p_inn lab=inn}
-C {ipin.sym} 640 -1200 0 0 {name=p_inp lab=inp}
+T {input network and auto-zero} 300 -1600 0 0 0.3 0.3 {}
+C {ipin.sym} 640 -1500 0 0 {name=p_inn lab=inn}
+C {ipin.sym} 640 -1320 0 0 {name=p_inp lab=inp}
 C {ipin.sym} 640 -1040 0 0 {name=p_VREF lab=VREF}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -1500 1 0 {name=M20
+C {sky130_fd_pr/nfet_01v8.sym} 800 -1520 1 0 {name=M20
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 800 -1540 0 0 {name=l12 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 800 -1480 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -1400 1 0 {name=M22
 W=4
 L=0.15
 nf=1
@@ -288,7 +332,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1380 1 0 {name=M21
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1280 1 0 {name=M23
 W=8
 L=0.35
 nf=1
@@ -302,44 +346,28 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 -1520 0 0 {name=l12 sig_type=std_logic lab=s2_b}
-C {lab_pin.sym} 800 -1400 0 0 {name=l13 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 800 -1450 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 -1340 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -1280 1 0 {name=M22
-W=4
-L=0.15
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1160 1 0 {name=M23
-W=8
-L=0.35
-nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 800 -1300 0 0 {name=l16 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 800 -1180 0 0 {name=l17 sig_type=std_logic lab=s2_b}
-C {lab_pin.sym} 800 -1230 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 -1120 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 -1420 0 0 {name=l14 sig_type=std_logic lab=s2_b}
+C {lab_pin.sym} 800 -1300 0 0 {name=l15 sig_type=std_logic lab=s2_b_inv}
+C {lab_pin.sym} 800 -1360 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -1240 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -1420 1 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_wire.sym} 1060 -1420 0 0 {name=l20 sig_type=std_logic lab=c2_bottom}
+C {lab_wire.sym} 1040 -1420 0 0 {name=l18 sig_type=std_logic lab=c2_bottom}
+C {sky130_fd_pr/nfet_01v8.sym} 940 -1170 0 0 {name=M28
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -1170 0 0 {name=l19 sig_type=std_logic lab=share}
+C {lab_pin.sym} 960 -1170 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -1060 1 0 {name=M18
 W=1
 L=0.15
@@ -354,27 +382,76 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 -1080 0 0 {name=l21 sig_type=std_logic lab=s2_b}
-C {lab_pin.sym} 800 -1010 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -1080 0 0 {name=l21 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 800 -1020 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -1040 1 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_wire.sym} 1060 -1040 0 0 {name=l23 sig_type=std_logic lab=c1_bottom}
-C {sky130_fd_pr/nfet_01v8.sym} 940 -970 0 0 {name=M19
-W=1
+C {lab_wire.sym} 1040 -1040 0 0 {name=l23 sig_type=std_logic lab=c1_bottom}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -960 1 0 {name=M19
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -970 0 0 {name=l24 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 960 -940 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1260 -1420 0 0 {name=l26 sig_type=std_logic lab=v6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -840 1 0 {name=M21
+W=8
+L=0.35
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 740 -880 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -980 0 0 {name=l25 sig_type=std_logic lab=s2_b}
+C {lab_pin.sym} 800 -860 0 0 {name=l26 sig_type=std_logic lab=s2_b_inv}
+C {lab_pin.sym} 800 -920 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -800 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -1260 0 0 {name=M29
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -1140 0 0 {name=M30
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -1200 0 0 {name=l29 sig_type=std_logic lab=s2_b}
+C {lab_pin.sym} 580 -1200 0 1 {name=l30 sig_type=std_logic lab=s2_b_inv}
+C {lab_pin.sym} 520 -1290 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 -1110 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1260 -1420 0 0 {name=l33 sig_type=std_logic lab=v6}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -970 2 0 {name=M17
 W=0.42
 L=0.15
@@ -389,21 +466,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1240 -970 0 1 {name=l27 sig_type=std_logic lab=s1b}
-C {lab_pin.sym} 1200 -940 0 0 {name=l28 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1200 -970 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {M20 to M23: C2 bottom plate, inn then inp.
-The lvt PMOS passes inp up to 1.08 V at
-ss_cold. Wide, so C2 moves with C1 and
-the V6 glitch is short.} 300 -1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 -970 0 1 {name=l34 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 1200 -940 0 0 {name=l35 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1200 -970 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {M22 M23 (s2_b): C2 takes inp in phase I. The lvt PMOS
+passes inp up to 1.14 V at ss_cold.} 300 -1450 0 0 0.2 0.2 {}
+T {M20 M18 (s2): C2 takes inn and C1 takes VREF in
+phase II. Both sit near 0.5 V, so W 1 settles both
+plates alike.} 1000 -1590 0 0 0.2 0.2 {}
+T {M28 (share) joins the open bottom plates,
+which meet near inp / 2, close to VREF and
+inn. The move then draws almost no charge
+from the driver and leaves no glitch on V6.} 980 -1300 0 0 0.2 0.2 {}
+T {M19 M21 copy M22 M23 on C1, so both
+plates carry the same junctions and
+gate charge while they float} 880 -960 0 0 0.2 0.2 {}
+T {M29 M30: local s2_b_inv for
+the PMOS halves, minimum} 300 -1100 0 0 0.2 0.2 {}
 T {C1 C2 1 pF each: 0.03 %
 ratio sigma, 0.15 mV at Vref} 1020 -1500 0 0 0.2 0.2 {}
-T {M18 M19: C1 bottom
-plate, VREF then VSS} 760 -960 0 0 0.2 0.2 {}
 T {M17 (S1b) ties V6
 to vbias in phase I} 1060 -900 0 0 0.2 0.2 {}
 T {first stage} 1300 -1760 0 0 0.3 0.3 {}
-C {lab_pin.sym} 1280 -1640 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 -1640 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1580 0 0 {name=M7
 W=32
 L=2
@@ -418,7 +503,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 -1580 0 0 {name=l31 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1380 -1580 0 0 {name=l38 sig_type=std_logic lab=pbias}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -1420 0 0 {name=M9
 W=40
 L=2
@@ -447,9 +532,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_wire.sym} 1480 -1470 0 0 {name=l32 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1320 -1420 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 -1420 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 1480 -1470 0 0 {name=l39 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1320 -1420 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -1420 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -1160 0 1 {name=M11
 W=4
 L=2
@@ -478,8 +563,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_wire.sym} 1500 -1230 0 0 {name=l35 sig_type=std_logic lab=stage1_mirror}
-C {lab_pin.sym} 1280 -1060 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1500 -1230 0 0 {name=l42 sig_type=std_logic lab=stage1_mirror}
+C {lab_pin.sym} 1280 -1060 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {M7 W 32 L 2: 20 uA tail,
 0.35 V of Vsd at ss_cold} 1460 -1700 0 0 0.2 0.2 {}
 T {M8 M9 W 40 L 2: 10 uA each in weak
@@ -503,10 +588,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -1490 0 0 {name=C4 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1740 -1460 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1720 -1520 0 0 {name=l38 sig_type=std_logic lab=v5}
-C {lab_pin.sym} 1900 -1560 0 0 {name=l39 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 1900 -1490 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 -1460 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1720 -1520 0 0 {name=l45 sig_type=std_logic lab=v5}
+C {lab_pin.sym} 1900 -1560 0 0 {name=l46 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 1900 -1490 0 1 {name=l47 sig_type=std_logic lab=VSS}
 T {C4 (Ch) 2 pF,
 equal to C1 + C2} 1690 -1420 0 0 0.2 0.2 {}
 T {M16 M17 (S1a S1b): minimum and equal,
@@ -526,7 +611,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -1580 0 0 {name=l41 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2260 -1580 0 0 {name=l48 sig_type=std_logic lab=pbias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 -1160 0 0 {name=M13
 W=8
 L=2
@@ -541,7 +626,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_wire.sym} 1960 -1290 0 0 {name=l42 sig_type=std_logic lab=stage1_out}
+C {lab_wire.sym} 1960 -1290 0 0 {name=l49 sig_type=std_logic lab=stage1_out}
 C {sky130_fd_pr/res_high_po.sym} 2020 -1400 3 0 {name=R1
 W=0.35
 L=10
@@ -563,11 +648,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_wire.sym} 2095 -1400 0 0 {name=l43 sig_type=std_logic lab=comp_mid}
-C {lab_wire.sym} 2195 -1400 0 0 {name=l44 sig_type=std_logic lab=comp_top}
-C {lab_pin.sym} 2230 -1470 0 0 {name=l45 sig_type=std_logic lab=s1c}
-C {lab_pin.sym} 2230 -1370 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 -1360 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2095 -1400 0 0 {name=l50 sig_type=std_logic lab=comp_mid}
+C {lab_wire.sym} 2195 -1400 0 0 {name=l51 sig_type=std_logic lab=comp_top}
+C {lab_pin.sym} 2230 -1470 0 0 {name=l52 sig_type=std_logic lab=s1c}
+C {lab_pin.sym} 2230 -1370 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -1360 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 -1160 0 0 {name=M14
 W=0.42
 L=0.15
@@ -582,8 +667,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 -1160 0 0 {name=l48 sig_type=std_logic lab=en_b}
-C {lab_wire.sym} 2420 -1290 0 0 {name=l49 sig_type=std_logic lab=amp_out}
+C {lab_pin.sym} 2400 -1160 0 0 {name=l55 sig_type=std_logic lab=en_b}
+C {lab_wire.sym} 2420 -1290 0 0 {name=l56 sig_type=std_logic lab=amp_out}
 T {Phase-I compensation. R1 about 13 kohm, above
 1/gm of M13. C3 2 pF Miller: unity gain near 10 MHz} 1900 -1350 0 0 0.2 0.2 {}
 T {M15 (S1c) sits on the amp_out side, so in
@@ -624,7 +709,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_wire.sym} 2770 -1290 0 0 {name=l50 sig_type=std_logic lab=buffer_mid}
+C {lab_wire.sym} 2770 -1290 0 0 {name=l57 sig_type=std_logic lab=buffer_mid}
 C {sky130_fd_pr/pfet_01v8.sym} 2820 -1360 0 0 {name=M26
 W=0.84
 L=0.15
@@ -653,35 +738,67 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {opin.sym} 2940 -1290 0 0 {name=p_out lab=out}
+C {lab_wire.sym} 2930 -1290 0 0 {name=l58 sig_type=std_logic lab=out_b}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 -1360 0 0 {name=M31
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 -1220 0 0 {name=M32
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {opin.sym} 3100 -1290 0 0 {name=p_out lab=out}
 T {M24 M25 L 0.5 limit the
 current while amp_out
 sits at vbias} 2600 -1560 0 0 0.2 0.2 {}
-T {M26 M27: 2 to 1 for
-equal edges into the
-logic input buffer} 2780 -1560 0 0 0.2 0.2 {}
+T {Three inversions, because V6 falls
+when Vod is above VREF. M26 M27
+and M31 M32 2 to 1 for equal edges} 2780 -1560 0 0 0.2 0.2 {}
 T {wire load estimate} 300 -860 0 0 0.3 0.3 {}
 C {capa.sym} 380 -760 0 0 {name=Cw1 value=15f}
-C {lab_pin.sym} 380 -790 0 0 {name=l51 sig_type=std_logic lab=amp_out}
-C {lab_pin.sym} 380 -730 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 -790 0 0 {name=l59 sig_type=std_logic lab=amp_out}
+C {lab_pin.sym} 380 -730 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {capa.sym} 540 -760 0 0 {name=Cw2 value=8f}
-C {lab_pin.sym} 540 -790 0 0 {name=l53 sig_type=std_logic lab=stage1_out}
-C {lab_pin.sym} 540 -730 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 -790 0 0 {name=l61 sig_type=std_logic lab=stage1_out}
+C {lab_pin.sym} 540 -730 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {capa.sym} 700 -760 0 0 {name=Cw3 value=10f}
-C {lab_pin.sym} 700 -790 0 0 {name=l55 sig_type=std_logic lab=v5}
-C {lab_pin.sym} 700 -730 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 -790 0 0 {name=l63 sig_type=std_logic lab=v5}
+C {lab_pin.sym} 700 -730 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {capa.sym} 860 -760 0 0 {name=Cw4 value=15f}
-C {lab_pin.sym} 860 -790 0 0 {name=l57 sig_type=std_logic lab=v6}
-C {lab_pin.sym} 860 -730 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 -790 0 0 {name=l65 sig_type=std_logic lab=v6}
+C {lab_pin.sym} 860 -730 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {capa.sym} 1020 -760 0 0 {name=Cw5 value=15f}
-C {lab_pin.sym} 1020 -790 0 0 {name=l59 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1020 -730 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -790 0 0 {name=l67 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1020 -730 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {capa.sym} 1180 -760 0 0 {name=Cw6 value=5f}
-C {lab_pin.sym} 1180 -790 0 0 {name=l61 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1180 -730 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 -790 0 0 {name=l69 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1180 -730 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {capa.sym} 1340 -760 0 0 {name=Cw7 value=10f}
-C {lab_pin.sym} 1340 -790 0 0 {name=l63 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1340 -730 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 -790 0 0 {name=l71 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1340 -730 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {capa.sym} 1500 -760 0 0 {name=Cw8 value=10f}
-C {lab_pin.sym} 1500 -790 0 0 {name=l65 sig_type=std_logic lab=c2_bottom}
-C {lab_pin.sym} 1500 -730 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -790 0 0 {name=l73 sig_type=std_logic lab=c2_bottom}
+C {lab_pin.sym} 1500 -730 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 -760 0 0 {name=Cw9 value=10f}
+C {lab_pin.sym} 1660 -790 0 0 {name=l75 sig_type=std_logic lab=c1_bottom}
+C {lab_pin.sym} 1660 -730 0 0 {name=l76 sig_type=std_logic lab=VSS}
