@@ -10,10 +10,13 @@ ROOT = Path(__file__).resolve().parents[1]
 VALUE = re.compile(r"^(\w+)\s*=\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 
 
+TRAN = {"comp_timing.sp": "tran 0.05n 21.2u 20.4u 0.05n", "comp_decision.sp": "tran 0.2n 4.95u 0 0.2n"}
+
+
 def control(bench):
     text = (ROOT / "benches" / bench).read_text()
     block = text[text.index(".control"):text.index(".endc") + len(".endc")]
-    return re.sub(r"(?m)^tran .*$", "tran 0.05n 21.2u 20.4u 0.05n", block)
+    return re.sub(r"(?m)^tran .*$", TRAN[bench], block)
 
 
 def pwl(name, node, points):
@@ -90,3 +93,73 @@ def test_timing_missing_s2_edge_gives_no_gap(tmp_path):
     found = run(tmp_path, timing_circuit(STEADY, s2_rises=False), "comp_timing.sp")
     assert "gap_fall_ns" not in found
     assert "share_lag_ns" not in found
+
+
+# comp_decision probe: CLK falls at 0.5 us and every 1 us after, smp rises
+# 300 ns after the fourth and fifth falls (3.8 and 4.8 us).
+def clock_points():
+    points = [(0, 1.8)]
+    for period in range(5):
+        fall = period + 0.5
+        points += [(fall, 1.8), (fall + 0.001, 0), (fall + 0.5, 0), (fall + 0.501, 1.8)]
+    return points
+
+
+def output(level_before, crossings):
+    points, level = [(0, level_before)], level_before
+    for time in crossings:
+        points += [(time, level), (time + 0.001, 1.8 - level)]
+        level = 1.8 - level
+    return points
+
+
+def decision_circuit(upper, lower, smp_edges=(3.8, 4.8)):
+    smp = [(0, 0)]
+    for time in smp_edges:
+        smp += [(time - 0.0005, 0), (time + 0.0005, 1.8), (time + 0.1, 1.8), (time + 0.101, 0)]
+    return "\n".join(["vvdd vdd 0 1.8", pwl("clk", "clk", clock_points()), pwl("smp", "smp", smp),
+                      pwl("up", "out_upper", upper), pwl("lo", "out_lower", lower)])
+
+
+def test_decision_known_answer(tmp_path):
+    upper = output(1.8, [3.51, 3.5595, 4.5795])
+    lower = output(0, [3.5995, 4.5195])
+    found = run(tmp_path, decision_circuit(upper, lower), "comp_decision.sp")
+    assert found["lead_upper_above_ns"] == pytest.approx(240, abs=0.5)
+    assert found["lead_lower_above_ns"] == pytest.approx(200, abs=0.5)
+    assert found["lead_upper_below_ns"] == pytest.approx(220, abs=0.5)
+    assert found["lead_lower_below_ns"] == pytest.approx(280, abs=0.5)
+    assert found["lead_min_ns"] == pytest.approx(200, abs=0.5)
+    assert found["smp_delay_ns"] == pytest.approx(300, abs=0.5)
+
+
+def test_decision_worst_in_the_other_place(tmp_path):
+    upper = output(1.8, [3.51, 3.5595, 4.6995])
+    lower = output(0, [3.5995, 4.5195])
+    found = run(tmp_path, decision_circuit(upper, lower), "comp_decision.sp")
+    assert found["lead_upper_below_ns"] == pytest.approx(100, abs=0.5)
+    assert found["lead_min_ns"] == pytest.approx(100, abs=0.5)
+
+
+def test_decision_held_since_the_fall(tmp_path):
+    upper = output(1.8, [4.5795])
+    lower = output(1.8, [4.5195])
+    found = run(tmp_path, decision_circuit(upper, lower), "comp_decision.sp")
+    assert found["lead_upper_above_ns"] == pytest.approx(300, abs=0.5)
+    assert found["lead_lower_above_ns"] == pytest.approx(300, abs=0.5)
+
+
+def test_decision_wrong_level_is_negative(tmp_path):
+    upper = output(1.8, [3.51, 3.5595])
+    lower = output(0, [3.5995, 4.5195])
+    found = run(tmp_path, decision_circuit(upper, lower), "comp_decision.sp")
+    assert found["lead_upper_below_ns"] == pytest.approx(-300, abs=0.5)
+    assert found["lead_min_ns"] == pytest.approx(-300, abs=0.5)
+
+
+def test_decision_missing_smp_gives_no_figure(tmp_path):
+    upper = output(1.8, [3.51, 3.5595, 4.5795])
+    lower = output(0, [3.5995, 4.5195])
+    found = run(tmp_path, decision_circuit(upper, lower, smp_edges=(3.8,)), "comp_decision.sp")
+    assert "lead_min_ns" not in found
+    assert "lead_upper_below_ns" not in found

@@ -88,9 +88,6 @@ N 1200 -1420 1200 -1040 {}
 N 1200 -1040 1200 -1000 {}
 N 1280 -1640 1420 -1640 {}
 N 1420 -1640 2300 -1640 {}
-N 2300 -1640 2680 -1640 {}
-N 2680 -1640 2840 -1640 {}
-N 2840 -1640 3000 -1640 {}
 N 1420 -1610 1420 -1640 {}
 N 1420 -1580 1420 -1610 {}
 N 1200 -1420 1280 -1420 {}
@@ -106,7 +103,8 @@ N 1520 -1230 1520 -1190 {}
 N 1360 -1160 1420 -1160 {}
 N 1420 -1160 1480 -1160 {}
 N 1420 -1160 1420 -1230 {}
-N 1420 -1230 1520 -1230 {}
+N 1420 -1230 1460 -1230 {}
+N 1460 -1230 1520 -1230 {}
 N 1320 -1160 1320 -1130 {}
 N 1520 -1160 1520 -1130 {}
 N 1320 -1130 1320 -1060 {}
@@ -115,9 +113,6 @@ N 1280 -1060 1320 -1060 {}
 N 1320 -1060 1520 -1060 {}
 N 1520 -1060 2300 -1060 {}
 N 2300 -1060 2440 -1060 {}
-N 2440 -1060 2680 -1060 {}
-N 2680 -1060 2840 -1060 {}
-N 2840 -1060 3000 -1060 {}
 N 1560 -1420 1660 -1420 {}
 N 1660 -1420 1660 -1520 {}
 N 1660 -1520 1740 -1520 {}
@@ -133,7 +128,8 @@ N 2300 -1400 2300 -1290 {}
 N 2300 -1290 2300 -1190 {}
 N 1930 -1520 2300 -1520 {}
 N 1320 -1390 1320 -1290 {}
-N 1320 -1290 1990 -1290 {}
+N 1320 -1290 1460 -1290 {}
+N 1460 -1290 1990 -1290 {}
 N 1990 -1290 2200 -1290 {}
 N 2200 -1290 2200 -1160 {}
 N 2200 -1160 2260 -1160 {}
@@ -148,40 +144,68 @@ N 2440 -1160 2440 -1130 {}
 N 2440 -1130 2440 -1060 {}
 N 2300 -1290 2440 -1290 {}
 N 2440 -1290 2440 -1190 {}
-N 2440 -1290 2620 -1290 {}
-N 2640 -1360 2620 -1360 {}
-N 2620 -1360 2620 -1290 {}
-N 2620 -1290 2620 -1220 {}
-N 2620 -1220 2640 -1220 {}
-N 2680 -1330 2680 -1290 {}
-N 2680 -1290 2680 -1250 {}
-N 2680 -1290 2780 -1290 {}
-N 2800 -1360 2780 -1360 {}
-N 2780 -1360 2780 -1290 {}
-N 2780 -1290 2780 -1220 {}
-N 2780 -1220 2800 -1220 {}
-N 2840 -1330 2840 -1290 {}
-N 2840 -1290 2840 -1250 {}
-N 2840 -1290 2940 -1290 {}
-N 2960 -1360 2940 -1360 {}
-N 2940 -1360 2940 -1290 {}
-N 2940 -1290 2940 -1220 {}
-N 2940 -1220 2960 -1220 {}
-N 3000 -1330 3000 -1290 {}
-N 3000 -1290 3000 -1250 {}
-N 3000 -1290 3100 -1290 {}
-N 2680 -1360 2680 -1390 {}
-N 2680 -1220 2680 -1190 {}
-N 2840 -1360 2840 -1390 {}
-N 2840 -1220 2840 -1190 {}
-N 3000 -1360 3000 -1390 {}
-N 3000 -1220 3000 -1190 {}
-N 2680 -1390 2680 -1640 {}
-N 2840 -1390 2840 -1640 {}
-N 3000 -1390 3000 -1640 {}
-N 2680 -1190 2680 -1060 {}
-N 2840 -1190 2840 -1060 {}
-N 3000 -1190 3000 -1060 {}
+N 2440 -1290 2530 -1290 {}
+N 2700 -1480 2700 -1510 {}
+N 2700 -1510 2700 -1530 {}
+N 2700 -1450 2700 -1410 {}
+N 2700 -1380 2740 -1380 {}
+N 2700 -1200 2700 -1170 {}
+N 2700 -1170 2700 -1150 {}
+N 2590 -1290 2640 -1290 {}
+N 2660 -1380 2640 -1380 {}
+N 2640 -1380 2640 -1290 {}
+N 2640 -1290 2640 -1200 {}
+N 2640 -1200 2660 -1200 {}
+N 2640 -1200 2640 -1020 {}
+N 2640 -1020 2700 -1020 {}
+N 2700 -1350 2700 -1290 {}
+N 2700 -1290 2700 -1230 {}
+N 2700 -1290 2780 -1290 {}
+N 2780 -1290 2820 -1290 {}
+N 2820 -1290 2860 -1290 {}
+N 2780 -1290 2780 -1230 {}
+N 2780 -1200 2780 -1170 {}
+N 2780 -1170 2780 -1150 {}
+N 2820 -1290 2820 -1020 {}
+N 2820 -1020 2760 -1020 {}
+N 2640 -1020 2640 -900 {}
+N 2640 -900 2700 -900 {}
+N 2820 -1020 2820 -900 {}
+N 2820 -900 2760 -900 {}
+N 2730 -1020 2730 -1000 {}
+N 2730 -900 2730 -880 {}
+N 2480 -1000 2460 -1000 {}
+N 2460 -1000 2460 -940 {}
+N 2460 -940 2460 -880 {}
+N 2460 -880 2480 -880 {}
+N 2420 -940 2460 -940 {}
+N 2520 -970 2520 -940 {}
+N 2520 -940 2520 -910 {}
+N 2520 -940 2580 -940 {}
+N 2520 -1000 2520 -1030 {}
+N 2520 -880 2520 -850 {}
+N 2880 -1380 2860 -1380 {}
+N 2860 -1380 2860 -1290 {}
+N 2860 -1290 2860 -1200 {}
+N 2860 -1200 2880 -1200 {}
+N 2920 -1350 2920 -1290 {}
+N 2920 -1290 2920 -1230 {}
+N 2920 -1290 3020 -1290 {}
+N 3040 -1380 3020 -1380 {}
+N 3020 -1380 3020 -1290 {}
+N 3020 -1290 3020 -1200 {}
+N 3020 -1200 3040 -1200 {}
+N 3080 -1350 3080 -1290 {}
+N 3080 -1290 3080 -1230 {}
+N 3080 -1290 3180 -1290 {}
+N 2920 -1380 2920 -1410 {}
+N 2920 -1410 2920 -1430 {}
+N 3080 -1380 3080 -1410 {}
+N 3080 -1410 3080 -1430 {}
+N 2920 -1200 2920 -1170 {}
+N 2920 -1170 2920 -1150 {}
+N 3080 -1200 3080 -1170 {}
+N 3080 -1170 3080 -1150 {}
 T {switched-capacitor comparator} 0 -2000 0 0 0.5 0.5 {}
 C {iopin.sym} 40 -1880 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} 40 -1850 0 0 {name=p_VSS lab=VSS}
@@ -563,14 +587,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_wire.sym} 1500 -1230 0 0 {name=l42 sig_type=std_logic lab=stage1_mirror}
-C {lab_pin.sym} 1280 -1060 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1460 -1260 0 0 {name=R2
+W=0.35
+L=150
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1440 -1260 0 0 {name=l42 sig_type=std_logic lab=VSS}
+T {R2 about 160 kohm across the two first-stage outputs: gain near 17 and a
+pole near 9 MHz, so the kicks of S1c and of the plate move die out
+long before smp. No current flows in R2 at balance.} 1300 -1000 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1500 -1230 0 0 {name=l43 sig_type=std_logic lab=stage1_mirror}
+C {lab_pin.sym} 1280 -1060 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {M7 W 32 L 2: 20 uA tail,
 0.35 V of Vsd at ss_cold} 1460 -1700 0 0 0.2 0.2 {}
-T {M8 M9 W 40 L 2: 10 uA each in weak
-inversion, long for gain. Wells at VDD
-raise |Vt|, so the pair keeps its Vsd
-at ff_hot. Its offset is auto-zeroed.} 1300 -1040 0 0 0.2 0.2 {}
+T {M8 M9 W 40 L 2: 10 uA each in weak inversion. Wells at VDD raise |Vt|,
+so the pair keeps its Vsd at ff_hot. Its offset is auto-zeroed.} 1300 -920 0 0 0.2 0.2 {}
 T {M10 M11 W 4 L 2: lvt loads
 keep stage1_out near 0.6 V} 1620 -1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -1540 1 0 {name=M16
@@ -588,10 +620,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -1490 0 0 {name=C4 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1740 -1460 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1720 -1520 0 0 {name=l45 sig_type=std_logic lab=v5}
-C {lab_pin.sym} 1900 -1560 0 0 {name=l46 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 1900 -1490 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 -1460 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1720 -1520 0 0 {name=l46 sig_type=std_logic lab=v5}
+C {lab_pin.sym} 1900 -1560 0 0 {name=l47 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 1900 -1490 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {C4 (Ch) 2 pF,
 equal to C1 + C2} 1690 -1420 0 0 0.2 0.2 {}
 T {M16 M17 (S1a S1b): minimum and equal,
@@ -611,7 +643,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -1580 0 0 {name=l48 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2260 -1580 0 0 {name=l49 sig_type=std_logic lab=pbias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 -1160 0 0 {name=M13
 W=8
 L=2
@@ -626,7 +658,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_wire.sym} 1960 -1290 0 0 {name=l49 sig_type=std_logic lab=stage1_out}
+C {lab_wire.sym} 1960 -1290 0 0 {name=l50 sig_type=std_logic lab=stage1_out}
 C {sky130_fd_pr/res_high_po.sym} 2020 -1400 3 0 {name=R1
 W=0.35
 L=10
@@ -648,11 +680,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_wire.sym} 2095 -1400 0 0 {name=l50 sig_type=std_logic lab=comp_mid}
-C {lab_wire.sym} 2195 -1400 0 0 {name=l51 sig_type=std_logic lab=comp_top}
-C {lab_pin.sym} 2230 -1470 0 0 {name=l52 sig_type=std_logic lab=s1c}
-C {lab_pin.sym} 2230 -1370 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 -1360 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2095 -1400 0 0 {name=l51 sig_type=std_logic lab=comp_mid}
+C {lab_wire.sym} 2195 -1400 0 0 {name=l52 sig_type=std_logic lab=comp_top}
+C {lab_pin.sym} 2230 -1470 0 0 {name=l53 sig_type=std_logic lab=s1c}
+C {lab_pin.sym} 2230 -1370 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -1360 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 -1160 0 0 {name=M14
 W=0.42
 L=0.15
@@ -667,8 +699,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 -1160 0 0 {name=l55 sig_type=std_logic lab=en_b}
-C {lab_wire.sym} 2420 -1290 0 0 {name=l56 sig_type=std_logic lab=amp_out}
+C {lab_pin.sym} 2400 -1160 0 0 {name=l56 sig_type=std_logic lab=en_b}
 T {Phase-I compensation. R1 about 13 kohm, above
 1/gm of M13. C3 2 pF Miller: unity gain near 10 MHz} 1900 -1350 0 0 0.2 0.2 {}
 T {M15 (S1c) sits on the amp_out side, so in
@@ -680,8 +711,24 @@ gate slows the open-loop decision
 and raises the offset.} 1960 -1040 0 0 0.2 0.2 {}
 T {M14 holds amp_out
 low while en is low} 2470 -1110 0 0 0.2 0.2 {}
-T {output buffer} 2620 -1760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 -1360 0 0 {name=M24
+T {output buffer} 2560 -1760 0 0 0.3 0.3 {}
+C {lab_wire.sym} 2420 -1290 0 0 {name=l57 sig_type=std_logic lab=amp_out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 -1290 1 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -1480 0 0 {name=M33
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -1380 0 0 {name=M24
 W=0.42
 L=0.5
 nf=1
@@ -695,7 +742,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2660 -1220 0 0 {name=M25
+C {sky130_fd_pr/nfet_01v8.sym} 2680 -1200 0 0 {name=M25
 W=0.42
 L=0.5
 nf=1
@@ -709,22 +756,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_wire.sym} 2770 -1290 0 0 {name=l57 sig_type=std_logic lab=buffer_mid}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 -1360 0 0 {name=M26
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2820 -1220 0 0 {name=M27
+C {lab_pin.sym} 2700 -1530 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2660 -1480 0 0 {name=l59 sig_type=std_logic lab=en_b}
+C {lab_wire.sym} 2700 -1430 0 0 {name=l60 sig_type=std_logic lab=buffer_top}
+C {lab_pin.sym} 2740 -1380 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2700 -1150 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2620 -1290 0 0 {name=l63 sig_type=std_logic lab=buffer_in}
+C {lab_wire.sym} 2850 -1290 0 0 {name=l64 sig_type=std_logic lab=buffer_mid}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -1200 0 0 {name=M34
 W=0.42
 L=0.15
 nf=1
@@ -738,22 +777,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_wire.sym} 2930 -1290 0 0 {name=l58 sig_type=std_logic lab=out_b}
-C {sky130_fd_pr/pfet_01v8.sym} 2980 -1360 0 0 {name=M31
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2980 -1220 0 0 {name=M32
+C {lab_pin.sym} 2740 -1200 0 0 {name=l65 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2780 -1150 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2730 -1040 1 0 {name=M35
 W=0.42
 L=0.15
 nf=1
@@ -767,38 +793,161 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {opin.sym} 3100 -1290 0 0 {name=p_out lab=out}
-T {M24 M25 L 0.5 limit the
-current while amp_out
-sits at vbias} 2600 -1560 0 0 0.2 0.2 {}
-T {Three inversions, because V6 falls
-when Vod is above VREF. M26 M27
-and M31 M32 2 to 1 for equal edges} 2780 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2730 -920 1 0 {name=M36
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2730 -1060 0 0 {name=l67 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 2730 -940 0 0 {name=l68 sig_type=std_logic lab=s1a_b}
+C {lab_pin.sym} 2730 -1000 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2730 -880 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -1000 0 0 {name=M37
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -880 0 0 {name=M38
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -940 0 0 {name=l71 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 2580 -940 0 1 {name=l72 sig_type=std_logic lab=s1a_b}
+C {lab_pin.sym} 2520 -1030 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2520 -850 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -1380 0 0 {name=M26
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -1200 0 0 {name=M27
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_wire.sym} 3010 -1290 0 0 {name=l75 sig_type=std_logic lab=out_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 -1380 0 0 {name=M31
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 -1200 0 0 {name=M32
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {opin.sym} 3180 -1290 0 0 {name=p_out lab=out}
+C {lab_pin.sym} 2920 -1430 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3080 -1430 0 1 {name=l77 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2920 -1150 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3080 -1150 0 1 {name=l79 sig_type=std_logic lab=VSS}
+T {C5 about 50 fF couples amp_out to an inverter
+that M35 M36 hold at its own trip point while
+S1a is closed, so a decision needs no swing of
+amp_out away from its phase-I level. Only gates
+and the open switch touch buffer_in.} 2480 -1720 0 0 0.2 0.2 {}
+T {M24 M25 W 0.42 L 0.5, M35 M36 minimum.
+M33 M34 cut the inverter and hold
+buffer_mid low while en is low.} 2840 -1560 0 0 0.2 0.2 {}
+T {M26 M27 L 0.5 limit the crowbar
+current while buffer_mid sits at the
+trip point in phase I. M31 M32 2 to 1.
+Three inversions, because V6 falls
+when Vod is above VREF.} 2960 -1130 0 0 0.2 0.2 {}
+T {M37 M38: local
+s1a_b, minimum} 2400 -820 0 0 0.2 0.2 {}
 T {wire load estimate} 300 -860 0 0 0.3 0.3 {}
 C {capa.sym} 380 -760 0 0 {name=Cw1 value=15f}
-C {lab_pin.sym} 380 -790 0 0 {name=l59 sig_type=std_logic lab=amp_out}
-C {lab_pin.sym} 380 -730 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 -790 0 0 {name=l80 sig_type=std_logic lab=amp_out}
+C {lab_pin.sym} 380 -730 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {capa.sym} 540 -760 0 0 {name=Cw2 value=8f}
-C {lab_pin.sym} 540 -790 0 0 {name=l61 sig_type=std_logic lab=stage1_out}
-C {lab_pin.sym} 540 -730 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 -790 0 0 {name=l82 sig_type=std_logic lab=stage1_out}
+C {lab_pin.sym} 540 -730 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {capa.sym} 700 -760 0 0 {name=Cw3 value=10f}
-C {lab_pin.sym} 700 -790 0 0 {name=l63 sig_type=std_logic lab=v5}
-C {lab_pin.sym} 700 -730 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 -790 0 0 {name=l84 sig_type=std_logic lab=v5}
+C {lab_pin.sym} 700 -730 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {capa.sym} 860 -760 0 0 {name=Cw4 value=15f}
-C {lab_pin.sym} 860 -790 0 0 {name=l65 sig_type=std_logic lab=v6}
-C {lab_pin.sym} 860 -730 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 -790 0 0 {name=l86 sig_type=std_logic lab=v6}
+C {lab_pin.sym} 860 -730 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {capa.sym} 1020 -760 0 0 {name=Cw5 value=15f}
-C {lab_pin.sym} 1020 -790 0 0 {name=l67 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1020 -730 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -790 0 0 {name=l88 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1020 -730 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {capa.sym} 1180 -760 0 0 {name=Cw6 value=5f}
-C {lab_pin.sym} 1180 -790 0 0 {name=l69 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1180 -730 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 -790 0 0 {name=l90 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1180 -730 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {capa.sym} 1340 -760 0 0 {name=Cw7 value=10f}
-C {lab_pin.sym} 1340 -790 0 0 {name=l71 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1340 -730 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 -790 0 0 {name=l92 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1340 -730 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {capa.sym} 1500 -760 0 0 {name=Cw8 value=10f}
-C {lab_pin.sym} 1500 -790 0 0 {name=l73 sig_type=std_logic lab=c2_bottom}
-C {lab_pin.sym} 1500 -730 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -790 0 0 {name=l94 sig_type=std_logic lab=c2_bottom}
+C {lab_pin.sym} 1500 -730 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {capa.sym} 1660 -760 0 0 {name=Cw9 value=10f}
-C {lab_pin.sym} 1660 -790 0 0 {name=l75 sig_type=std_logic lab=c1_bottom}
-C {lab_pin.sym} 1660 -730 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 -790 0 0 {name=l96 sig_type=std_logic lab=c1_bottom}
+C {lab_pin.sym} 1660 -730 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {capa.sym} 1820 -760 0 0 {name=Cw10 value=5f}
+C {lab_pin.sym} 1820 -790 0 0 {name=l98 sig_type=std_logic lab=buffer_in}
+C {lab_pin.sym} 1820 -730 0 0 {name=l99 sig_type=std_logic lab=VSS}
