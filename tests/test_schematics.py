@@ -27,7 +27,7 @@ def test_committed_files_match(script):
 
 @pytest.mark.parametrize("script, name, before, after", [
     (GENERATORS[0], "ref_mirror.sch", "\nW=8\n", "\nW=9\n"),
-    (GENERATORS[0], "sc_comparator.sym", "dir=out", "dir=inout"),
+    (GENERATORS[0], "main_source.sym", "dir=out", "dir=inout"),
     (GENERATORS[1], "trim_array.sch", "lab=vsrc", "lab=vsrc_x"),
 ])
 def test_changed_copy_is_caught(tmp_path, script, name, before, after):
@@ -50,11 +50,11 @@ def test_check_writes_nothing(tmp_path):
 
 
 def test_missing_file_is_caught(tmp_path):
-    run(GENERATORS[0], "--out", str(tmp_path), "phase_gen")
-    (tmp_path / "phase_gen.sym").unlink()
-    result = run(GENERATORS[0], "--check", "--out", str(tmp_path), "phase_gen")
+    run(GENERATORS[0], "--out", str(tmp_path), "main_source")
+    (tmp_path / "main_source.sym").unlink()
+    result = run(GENERATORS[0], "--check", "--out", str(tmp_path), "main_source")
     assert result.returncode != 0
-    assert "phase_gen.sym" in result.stderr
+    assert "main_source.sym" in result.stderr
 
 
 def test_unknown_cell_is_refused(tmp_path):
