@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn. Each finding below was shown with a concrete
 failing case, worked by hand from the specification, the plan and the kit's device data. Rows R1 to
 R8 come from the first review, which changed the plan before design started. Rows R9 to R11 come
-from a second reading of the plan and were checked against the design as built.
+from a second reading of the plan and were checked against the design as built. Rows R12 to R16
+come from a review of the revised plan (drawn array, crossings, comparator timing, range balance)
+against the first cut's figures, and rows R17 to R23 were measured on the first cut itself. Rows
+from R24 on were found while this round was built.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +101,92 @@ from a second reading of the plan and were checked against the design as built.
        least two CLK periods and its level is otherwise ignored.
      - controller testbench (wake held high after done, and a one-clock pulse); the calibrate bench
        holds wake high to the end
+   * - R13
+     - The offset budget root-summed a systematic offset with the random terms. The first cut had
+       0.53 mV of offset without mismatch at ss_cold and 0.72 mV at ss -40 C with low res and cap,
+       so the mean plus 3 sigma reached 1.24 mV. At ff_hot a 0.18 mV input flipped the output
+       13 ns after smp, and at ss_cold a 1.2 mV input had 74 ns to spare.
+     - margin risk on offset_upper and offset_lower
+     - The plate move no longer kicks V6 (see R15). A 160 kohm res_high_po across the first-stage
+       outputs shortens its recovery, and the first buffer inverter is auto-zeroed through a 50 fF
+       capacitor, so the gap between vbias and its trip point leaves the budget. Systematic offset
+       0.01 to 0.12 mV at the three corners and five crossings. A 1 mV input resolves 192 to 254 ns
+       before smp at the corners and 130 ns or more at the crossings.
+     - offset_upper and offset_lower (30 samples at three corners); comp_decision; the crossings
+       record
+   * - R14
+     - A carry allowance of 0.1 mV of VDD ignored mismatch, and with the carry's 3 sigma the 63 to
+       64 step at nominal Iref and load came within a few hundredths of a percent of 0.32 %.
+     - margin risk on step_min_mismatch
+     - Common-centroid placement (bit 6 on a checkerboard), VDD mesh in met4 and met5 fed at the
+       middle of both sides. The extracted mesh leaves 6.7 uV between any bit's mean VDD and the
+       rest, against 0.05 mV.
+     - array_step on the rc-extracted array (``signoff/trim_array.toml``); ``make array-rails``
+       (``doc/trim_array_rails.rst``)
+   * - R15
+     - The bottom plates of C1 and C2 moved make before break: s2 and s2_b crossed mid-rail within
+       0.1 ns at both edges, OUTP met OUTN and VREF met VSS, and about 1 pC left OUTP. Vod took a
+       14 to 16 mV kick that at ss_cold settled to 0.1 mV up to 317 ns later, past smp.
+     - margin risk on the calibrated rows
+     - Break, share, make: s2_b opens with S1c, a share phase joins the two floating plates, and s2
+       closes after it. C1 takes VSS and C2 takes OUTP in phase I, then VREF and OUTN, so the joined
+       plates settle near the targets and the move draws almost no charge. Kick 0.11 to 0.61 mV
+       peak, under 0.002 mV at smp.
+     - comp_timing at tt, ss_cold and ff_hot
+   * - R16
+     - A crossing of passives against transistors cannot become a row through ``at``, which moves
+       only temperature and supply.
+     - a mended case would have no guard
+     - The crossings run from ``crossings/abbcal_crossings.toml`` with the five crossing corners.
+       A case that fails there gets a configuration of its own in ``signoff/`` or is listed in
+       ``signoff/pending``.
+     - ``make crossings`` (``doc/crossings.rst``)
+   * - R17
+     - Every irregular leaf cell was typed out by a generator as a grid of devices joined only by
+       labels, so the comparator's topology could not be read in xschem.
+     - project rule
+     - Every leaf schematic but the trim array is drawn and edited by hand, with wires on the signal
+       paths and the reason for each size beside its device. The generator is removed. The sorted
+       netlists before and after the redraw are equal.
+     - ``make netlists``; the trim array's own generator is checked by ``tests/test_schematics.py``
+   * - R20
+     - The main source was 32 ``mult`` copies of one kit device, which share one mismatch draw, so
+       every mismatch run overstated its spread by the square root of 32.
+     - wrong mismatch figures
+     - The main source is repeated as separate instances.
+     - step rows with mismatch; the error budget
+   * - R22
+     - In PRBS7 the first bit after an edge ends 2.9 to 4.3 % below the long-run Vod. At each
+       crossing both top switches conduct and vsrc dips by about 160 mV. The source drains behind
+       the switches hold about 30 pF, which the source current must recharge through the load path
+       (about 2 ns), and the load is short of current meanwhile.
+     - misses the 1 % accuracy at 400 Mb/s
+     - Not mended yet. Cascoding the main source and the unit switches (a bias on their gates in
+       place of VSS) isolates most of that capacitance and gave 97.7 % at tt in a scratch run;
+       skewing the predriver gave 96.1 %, and n-wells at VDD gave nothing. The bench measures it as
+       eye_level_pct.
+     - eye_level (project stretch row, 99 %)
+   * - R23
+     - The benches' own measurements had no tests. In transmit a failed edge measure kept the value
+       of the edge before it.
+     - hides a wrong figure
+     - Every figure of code_sweep, transmit, cmfb_loop, comp_loop and calibrate is computed from
+       the waveform by ``benches/measure.py``, which the bench runs as its post step and the tests
+       run on signals with known answers. The comp_offset flip search is tested by running the
+       bench deck on ideal comparators with known offsets.
+     - ``tests/test_measure.py``, ``tests/test_comp_offset.py``, ``tests/test_comp_benches.py``
+   * - R24
+     - The first drawn array ran vbp beside code_b0 in every row (218 fF). With the array in place,
+       code_sweep read steps from 0.156 to 0.691 %, alternating with bit 0.
+     - misses step_min and step_max
+     - vbp runs under VDD met3 with a VDD track and spine as shields, leaving 4 fF to code_b0.
+     - code_sweep with the extracted array in place
+   * - R25
+     - Magic extracts each of the 508 unit fingers and the 265 shorted dummies as devices, so a
+       whole-IP bench with the array in place ran three times slower than on the schematic, and
+       calibrate at ss_cold would pass the 8 minute bound.
+     - CI time
+     - ``make merged`` extracts the array with capacitance and merges the parallel fingers
+       (``scripts/merge_fingers.py``); ``signoff/abbcal.toml`` reads that netlist, which signoff
+       holds to the schematic and to Magic's capacitance.
+     - every whole-IP bench; ``tests/test_merge_fingers.py``

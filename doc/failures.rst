@@ -73,6 +73,60 @@ Offset read too early in the bench
    At the second smp edge vbias was still recovering from the start-up charge of the V6 nodes, and
    the corner offsets came out at -1.2 to +0.8 mV. comp_offset now reads the fourth edge.
 
+Overlapping bottom-plate switches
+   s2 and s2_b came from one node through one and two inverters, so at the CLK fall OUTP met OUTN
+   and VREF met VSS for about 0.85 ns at ss_cold, and the move drew about 1 pC from OUTP. They are
+   now non-overlapping with a share phase between them, and the OUTP side has local inverters. A
+   plain non-overlap would have turned both PMOS halves on during the gap.
+
+Slow recovery after the plate move
+   C1 reached VSS through an NMOS faster than C2 reached OUTP through a PMOS, so V6 dipped about
+   100 mV at ss_cold and the open-loop first stage stayed displaced for hundreds of ns. Swapping
+   the plate connections and joining the plates first removed the glitch, and a 160 kohm resistor
+   across the first-stage outputs shortens the recovery from what is left.
+
+Buffer threshold above the auto-zero level
+   amp_out sits at vbias in phase I, but the buffer inverter trips near VDD/2, which left 0.1 to
+   0.2 mV of offset even with an ideal plate move. The first inverter is now auto-zeroed through a
+   50 fF capacitor.
+
+Minimum read from unset entries
+   In comp_decision, ``vector(4)`` starts as 0 1 2 3, so missing leads read as 2 ns. The test caught
+   it, and a pairwise minimum replaces it.
+
+Trim array layout
+-----------------
+
+Kit generator called directly
+   Calling ``sky130::sky130_fd_pr__pfet_01v8_lvt_draw`` directly in batch drew doubled rows of poly
+   contacts and taps, 86 Magic DRC errors in one device. ``magic::gencell`` runs the kit's defaults
+   and checks in internal units and gives clean devices.
+
+Resistance extraction too slow
+   With guard-ring contacts all round and via3/via4 arrays, Magic took 14.5 minutes and gave 212,000
+   resistors, and array_steps timed out after 19 of 127 steps. Ring contacts on a fifth of each side,
+   one via3/via4 per unit, KLU and ``alter`` bring it to about 4 minutes of extraction and about 1 s
+   per operating point.
+
+Narrow VDD trunk
+   A 10 um met5 trunk left about 2.5 mV between the port and the units at full scale, and the steps
+   fell from 0.431 % to 0.427 % over the first 19 codes. The trunk is now 18 um of met4 and met5
+   with a 40 um top bar, leaving 1.24 mV.
+
+vbp coupled to code_b0
+   The vbp track ran beside code_b0 in every row (218 fF). In code_sweep with the array in place the
+   steps read 0.156 to 0.691 %, alternating with bit 0. vbp now sits under VDD met3 with a VDD track
+   and spine as shields, leaving 4 fF to code_b0, and the steps read 0.412 to 0.471 % at tt.
+
+Low-tap-density marker
+   Magic writes layer 81/14 over the middle of a top cell larger than 500 um in both directions.
+   The first 502 um wide layout got a 2 by 50 um marker at its centre. The array is now 498 um wide.
+
+Whole-IP benches three times slower with the array in place
+   Magic's netlist holds each finger of the 127 units and every shorted dummy, 900 devices against
+   254 in the schematic. One code_sweep run at tt took 131 s against 46 s. ``make merged`` merges
+   the parallel fingers and drops the shorted dummies, and the same run takes 42 s.
+
 Logic in the loop
 -----------------
 
