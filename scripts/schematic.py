@@ -9,8 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-CELLS = ("ref_mirror", "main_source", "cmfb_amp", "sink",
-         "hbridge", "predriver", "phase_gen", "sc_comparator")
+CELLS = ("cmfb_amp", "sink", "hbridge", "predriver", "phase_gen", "sc_comparator")
 
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
 
