@@ -4,17 +4,27 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/schematic.py from scripts/cells/ref_mirror.py. Change the description there and run the script again.} 40 -750 0 0 0.25 0.25 {}
-T {reference mirror and bias currents} 40 -720 0 0 0.4 0.4 {}
-C {iopin.sym} 40 -660 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 40 -630 0 0 {name=p2 lab=VSS}
-C {iopin.sym} 40 -600 0 0 {name=p3 lab=vbp}
-C {opin.sym} 40 -570 0 0 {name=p4 lab=vbias}
-C {opin.sym} 40 -540 0 0 {name=p5 lab=ib_cmfb}
-C {opin.sym} 40 -510 0 0 {name=p6 lab=ibn_cmp_hi}
-C {opin.sym} 40 -480 0 0 {name=p7 lab=ibn_cmp_lo}
-C {opin.sym} 40 -450 0 0 {name=p8 lab=ibn_phase}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -560 0 0 {name=MD
+T {reference mirror and bias currents} 40 -900 0 0 0.4 0.4 {}
+T {Iref enters at vbp. Every bias current of the IP is a copy of it.} 40 -850 0 0 0.25 0.25 {}
+C {iopin.sym} 60 -790 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 60 -760 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 80 -540 0 1 {name=p3 lab=vbp}
+N 80 -540 180 -540 {lab=vbp}
+N 180 -540 260 -540 {lab=vbp}
+N 260 -570 260 -540 {lab=vbp}
+N 180 -600 180 -540 {lab=vbp}
+N 180 -600 220 -600 {lab=vbp}
+N 180 -700 180 -600 {lab=vbp}
+N 180 -700 660 -700 {lab=vbp}
+N 660 -700 660 -600 {lab=vbp}
+N 660 -600 700 -600 {lab=vbp}
+N 660 -700 1140 -700 {lab=vbp}
+N 1140 -700 1140 -600 {lab=vbp}
+N 1140 -600 1180 -600 {lab=vbp}
+N 1140 -700 1620 -700 {lab=vbp}
+N 1620 -700 1620 -600 {lab=vbp}
+N 1620 -600 1660 -600 {lab=vbp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -600 0 0 {name=MD
 W=373
 L=4
 nf=4
@@ -28,14 +38,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -530 0 1 {name=l1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 180 -560 0 0 {name=l2 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 -590 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -560 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {W 373 L 4 nf 4: Iref diode at the unit density.
-W is 2 % below 160 / 0.42, which puts a trim unit
-at 42.3 to 42.9 uA at tt over the code range} 290 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=MC
+N 260 -660 260 -630 {lab=VDD}
+C {lab_pin.sym} 260 -660 0 1 {name=l1 sig_type=std_logic lab=VDD}
+N 260 -630 260 -600 {lab=VDD}
+T {Iref diode at the density of the
+trim units. W is 2 % under
+160 / 0.42, so a unit gives 42.3 to
+42.9 uA at tt over the codes} 330 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -600 0 0 {name=MC
 W=18.6
 L=4
 nf=1
@@ -49,31 +59,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -390 0 1 {name=l5 sig_type=std_logic lab=ib_cmfb}
-C {lab_pin.sym} 180 -420 0 0 {name=l6 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 -450 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -420 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {W 18.6 L 4: 5 uA to the cmfb_amp tail diode} 290 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MN
-W=74.6
-L=4
-nf=2
-mult=1
-ad=10.817
-pd=75.18
-as=21.634
-ps=150.36
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -270 0 1 {name=l9 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 180 -300 0 0 {name=l10 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 -330 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {W 74.6 L 4: 20 uA into the NMOS reference} 290 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -180 0 0 {name=MB
+N 740 -660 740 -630 {lab=VDD}
+C {lab_pin.sym} 740 -660 0 1 {name=l3 sig_type=std_logic lab=VDD}
+N 740 -630 740 -600 {lab=VDD}
+N 740 -570 740 -480 {lab=ib_cmfb}
+N 740 -480 860 -480 {lab=ib_cmfb}
+C {opin.sym} 1460 -480 0 0 {name=p4 lab=vbias}
+C {opin.sym} 860 -480 0 0 {name=p5 lab=ib_cmfb}
+T {5 uA into the cmfb_amp
+tail diode} 810 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=MB
 W=37.3
 L=4
 nf=1
@@ -87,27 +82,67 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -150 0 1 {name=l13 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 180 -180 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 -210 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -180 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {W 37.3 L 4: 10 uA into RB} 290 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -60 0 0 {name=RB
+N 1220 -660 1220 -630 {lab=VDD}
+C {lab_pin.sym} 1220 -660 0 1 {name=l5 sig_type=std_logic lab=VDD}
+N 1220 -630 1220 -600 {lab=VDD}
+T {10 uA into RB} 1290 -560 0 0 0.2 0.2 {}
+N 1220 -570 1220 -480 {lab=vbias}
+N 1220 -480 1220 -420 {lab=vbias}
+N 1220 -480 1360 -480 {lab=vbias}
+N 1360 -480 1360 -420 {lab=vbias}
+N 1360 -480 1460 -480 {lab=vbias}
+C {sky130_fd_pr/res_high_po.sym} 1220 -390 0 0 {name=RB
 W=0.35
 L=38
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 -90 0 0 {name=l17 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 200 -30 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 -60 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {W 0.35 L 38: 40 kohm, vbias 0.4 V} 290 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 80 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 50 0 0 {name=l20 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 200 110 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {30 x 30: about 1.8 pF holds vbias
-against the comparator switch kicks} 290 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -560 0 0 {name=MR
+C {lab_pin.sym} 1200 -390 0 0 {name=l7 sig_type=std_logic lab=VSS}
+N 1220 -360 1220 -330 {lab=VSS}
+C {lab_pin.sym} 1220 -330 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {about 40 kohm,
+vbias 0.4 V} 1080 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -390 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1360 -360 1360 -330 {lab=VSS}
+C {lab_pin.sym} 1360 -330 0 1 {name=l9 sig_type=std_logic lab=VSS}
+T {1.8 pF holds vbias against
+the comparator switch kicks} 1290 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -600 0 0 {name=MN
+W=74.6
+L=4
+nf=2
+mult=1
+ad=10.817
+pd=75.18
+as=21.634
+ps=150.36
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1700 -660 1700 -630 {lab=VDD}
+C {lab_pin.sym} 1700 -660 0 1 {name=l10 sig_type=std_logic lab=VDD}
+N 1700 -630 1700 -600 {lab=VDD}
+T {20 uA into the
+NMOS reference} 1770 -560 0 0 0.2 0.2 {}
+N 1700 -570 1700 -480 {lab=nref}
+N 1700 -480 1700 -420 {lab=nref}
+N 1700 -480 1780 -480 {lab=nref}
+N 1780 -480 1780 -390 {lab=nref}
+N 1740 -390 1780 -390 {lab=nref}
+N 1780 -390 1780 -300 {lab=nref}
+N 1780 -300 2100 -300 {lab=nref}
+C {lab_pin.sym} 1780 -300 0 0 {name=l26 sig_type=std_logic lab=nref}
+N 2100 -300 2100 -390 {lab=nref}
+N 2100 -390 2140 -390 {lab=nref}
+N 2100 -300 2420 -300 {lab=nref}
+N 2420 -300 2420 -390 {lab=nref}
+N 2420 -390 2460 -390 {lab=nref}
+N 2420 -300 2740 -300 {lab=nref}
+N 2740 -300 2740 -390 {lab=nref}
+N 2740 -390 2780 -390 {lab=nref}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 -390 0 1 {name=MR
 W=8
 L=2
 nf=1
@@ -121,12 +156,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -590 0 1 {name=l22 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1180 -560 0 0 {name=l23 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1220 -530 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 -560 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {W 8 L 2: 20 uA NMOS reference} 1290 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -420 0 0 {name=MH
+N 1700 -360 1700 -390 {lab=VSS}
+N 1700 -360 1700 -330 {lab=VSS}
+C {lab_pin.sym} 1700 -330 0 0 {name=l13 sig_type=std_logic lab=VSS}
+T {20 uA NMOS
+reference} 1800 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -390 0 0 {name=MH
 W=8
 L=2
 nf=1
@@ -140,12 +175,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -450 0 1 {name=l26 sig_type=std_logic lab=ibn_cmp_hi}
-C {lab_pin.sym} 1180 -420 0 0 {name=l27 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1220 -390 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 -420 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {20 uA sunk} 1290 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=ML
+N 2180 -360 2180 -390 {lab=VSS}
+N 2180 -360 2180 -330 {lab=VSS}
+C {lab_pin.sym} 2180 -330 0 1 {name=l15 sig_type=std_logic lab=VSS}
+N 2180 -420 2180 -500 {lab=ibn_cmp_hi}
+N 2180 -500 2240 -500 {lab=ibn_cmp_hi}
+C {opin.sym} 2240 -500 0 0 {name=p6 lab=ibn_cmp_hi}
+T {20 uA} 2200 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 -390 0 0 {name=ML
 W=8
 L=2
 nf=1
@@ -159,12 +196,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -330 0 1 {name=l30 sig_type=std_logic lab=ibn_cmp_lo}
-C {lab_pin.sym} 1180 -300 0 0 {name=l31 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1220 -270 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 -300 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {20 uA sunk} 1290 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -180 0 0 {name=MP
+N 2500 -360 2500 -390 {lab=VSS}
+N 2500 -360 2500 -330 {lab=VSS}
+C {lab_pin.sym} 2500 -330 0 1 {name=l17 sig_type=std_logic lab=VSS}
+N 2500 -420 2500 -560 {lab=ibn_cmp_lo}
+N 2500 -560 2560 -560 {lab=ibn_cmp_lo}
+C {opin.sym} 2560 -560 0 0 {name=p7 lab=ibn_cmp_lo}
+T {20 uA} 2520 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -390 0 0 {name=MP
 W=2
 L=2
 nf=1
@@ -178,18 +217,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -210 0 1 {name=l34 sig_type=std_logic lab=ibn_phase}
-C {lab_pin.sym} 1180 -180 0 0 {name=l35 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1220 -150 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 -180 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {5 uA sunk} 1290 -190 0 0 0.2 0.2 {}
-T {wire load estimate} 900 40 0 0 0.3 0.3 {}
-C {capa.sym} 940 140 0 0 {name=Cw1 value=50f}
-C {lab_pin.sym} 940 110 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 940 170 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {capa.sym} 1060 140 0 0 {name=Cw2 value=10f}
-C {lab_pin.sym} 1060 110 0 0 {name=l40 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1060 170 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {capa.sym} 1180 140 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 1180 110 0 0 {name=l42 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1180 170 0 0 {name=l43 sig_type=std_logic lab=VSS}
+N 2820 -360 2820 -390 {lab=VSS}
+N 2820 -360 2820 -330 {lab=VSS}
+C {lab_pin.sym} 2820 -330 0 1 {name=l19 sig_type=std_logic lab=VSS}
+N 2820 -420 2820 -620 {lab=ibn_phase}
+N 2820 -620 2880 -620 {lab=ibn_phase}
+C {opin.sym} 2880 -620 0 0 {name=p8 lab=ibn_phase}
+T {5 uA} 2840 -460 0 0 0.2 0.2 {}
+T {wire load estimate} 80 -300 0 0 0.3 0.3 {}
+C {capa.sym} 120 -200 0 0 {name=Cw1 value=50f}
+C {lab_pin.sym} 120 -230 0 0 {name=l20 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 -170 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {capa.sym} 280 -200 0 0 {name=Cw2 value=10f}
+C {lab_pin.sym} 280 -230 0 0 {name=l22 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 280 -170 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {capa.sym} 440 -200 0 0 {name=Cw3 value=20f}
+C {lab_pin.sym} 440 -230 0 0 {name=l24 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 440 -170 0 0 {name=l25 sig_type=std_logic lab=VSS}
