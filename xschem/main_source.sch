@@ -9,11 +9,11 @@ C {iopin.sym} 60 -560 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 60 -530 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 80 -420 0 0 {name=p3 lab=vbp}
 N 80 -420 220 -420 {lab=vbp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -420 0 0 {name=MS
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -420 0 0 {name=MS[31:0]
 W=920
 L=4
 nf=23
-mult=32
+mult=1
 ad=139.2
 pd=966.96
 as=139.2
@@ -30,8 +30,8 @@ T {184 trim units at the unit density, 7.7 mA.
 It stays 3.5 % under 80 x Iref, because at ff_hot
 the source sees more Vsd than the diode and would
 give 8.4 mA, too close to the range_low limit.
-The model bins end at W 1010, hence mult. Its
-matching does not matter.} 340 -520 0 0 0.2 0.2 {}
+32 separate instances, because the bins end at
+W 1010 and each copy must draw its own mismatch} 340 -520 0 0 0.2 0.2 {}
 N 260 -390 260 -360 {lab=drain}
 N 260 -360 260 -330 {lab=drain}
 C {lab_pin.sym} 260 -360 0 0 {name=l2 sig_type=std_logic lab=drain}
