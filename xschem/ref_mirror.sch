@@ -25,14 +25,14 @@ N 1140 -700 1620 -700 {lab=vbp}
 N 1620 -700 1620 -600 {lab=vbp}
 N 1620 -600 1660 -600 {lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -600 0 0 {name=MD
-W=373
+W=360
 L=4
-nf=4
+nf=9
 mult=1
-ad=54.085
-pd=374.16
-as=81.1275
-ps=561.24
+ad=58
+pd=402.9
+as=58
+ps=402.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -41,19 +41,19 @@ spiceprefix=X
 N 260 -660 260 -630 {lab=VDD}
 C {lab_pin.sym} 260 -660 0 1 {name=l1 sig_type=std_logic lab=VDD}
 N 260 -630 260 -600 {lab=VDD}
-T {Iref diode at the density of the
-trim units. W is 2 % under
-160 / 0.42, so a unit gives 42.3 to
-42.9 uA at tt over the codes} 330 -560 0 0 0.2 0.2 {}
+T {Iref diode, nine fingers of
+W 40 L 4, the finger of the trim
+units, so a unit of four fingers
+carries 4/9 Iref (44.4 uA)} 330 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -600 0 0 {name=MC
-W=18.6
+W=18
 L=4
 nf=1
 mult=1
-ad=5.394
-pd=37.78
-as=5.394
-ps=37.78
+ad=5.22
+pd=36.58
+as=5.22
+ps=36.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -69,14 +69,14 @@ C {opin.sym} 860 -480 0 0 {name=p5 lab=ib_cmfb}
 T {5 uA into the cmfb_amp
 tail diode} 810 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=MB
-W=37.3
+W=36
 L=4
 nf=1
 mult=1
-ad=10.817
-pd=75.18
-as=10.817
-ps=75.18
+ad=10.44
+pd=72.58
+as=10.44
+ps=72.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -108,14 +108,14 @@ C {lab_pin.sym} 1360 -330 0 1 {name=l9 sig_type=std_logic lab=VSS}
 T {1.8 pF holds vbias against
 the comparator switch kicks} 1290 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -600 0 0 {name=MN
-W=74.6
+W=72
 L=4
 nf=2
 mult=1
-ad=10.817
-pd=75.18
-as=21.634
-ps=150.36
+ad=10.44
+pd=72.58
+as=20.88
+ps=145.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
