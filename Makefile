@@ -1,6 +1,6 @@
 # abbcal_subdrive build
 
-CELLS := ref_mirror main_source trim_array sense_res cmfb_amp sink predriver hbridge sc_comparator phase_gen
+CELLS := ref_mirror gate_bus main_source trim_array sense_res cmfb_amp sink predriver hbridge sc_comparator phase_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 

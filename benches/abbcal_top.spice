@@ -1,5 +1,6 @@
 * Leaf cells, kit standard cells and the top level, for the benches that hold the whole IP
 .include ../build/xschem/ref_mirror.spice
+.include ../build/xschem/gate_bus.spice
 .include ../build/xschem/main_source.spice
 .include ../build/xschem/trim_array.spice
 .include ../build/xschem/sense_res.spice

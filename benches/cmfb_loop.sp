@@ -4,6 +4,7 @@ abbcal_subdrive common-mode loop gain
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/xschem/ref_mirror.spice
+.include ../build/xschem/gate_bus.spice
 .include ../build/xschem/main_source.spice
 .include ../build/xschem/trim_array.spice
 .include ../build/xschem/predriver.spice
@@ -40,9 +41,10 @@ Xinv6 a6 0 0 vdd vdd code_b6 sky130_fd_sc_hd__inv_4
 Xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__inv_4
 
 * driver held with OUTP high
-Xref vdd 0 vbp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
-Xmain vdd 0 vbp vsrc main_source
-Xtrim vdd vbp vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
+Xref vdd 0 vbp vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
+Xgate vdd 0 vbp vcp vbus gate_bus
+Xmain vdd 0 vbus vsrc main_source
+Xtrim vdd vbus vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
 Xpre vdd 0 data hold gate_pp gate_pn gate_np gate_nn predriver
 Xbridge vsrc vsnk outp outn gate_pp gate_pn gate_np gate_nn 0 hbridge
 Xsense outp outn vmid 0 sense_res

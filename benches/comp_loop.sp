@@ -11,7 +11,7 @@ VDD vdd 0 {vdd}
 IREF vbp 0 dc {iref} pwl(0 0 100n {iref})
 RIREF vbp 0 1Meg
 CIREF vbp 0 10p
-Xbias vdd 0 vbp vbias ib_cmfb ibn_upper ibn_lower ibn_phase ref_mirror
+Xbias vdd 0 vbp vcp vbias ib_cmfb ibn_upper ibn_lower ibn_phase ref_mirror
 Rcmfb ib_cmfb 0 100k
 
 * phase I held by static levels

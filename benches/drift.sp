@@ -4,6 +4,7 @@ abbcal_subdrive Vod drift over temperature at the code found at the corner's own
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/xschem/ref_mirror.spice
+.include ../build/xschem/gate_bus.spice
 .include ../build/xschem/main_source.spice
 .include ../build/xschem/trim_array.spice
 .include ../build/xschem/predriver.spice
@@ -38,9 +39,10 @@ xinv5 a5 0 0 vdd vdd code_b5 sky130_fd_sc_hd__inv_4
 xinv6 a6 0 0 vdd vdd code_b6 sky130_fd_sc_hd__inv_4
 xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
 
-xref vdd 0 vbp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
-xmain vdd 0 vbp vsrc main_source
-xtrim vdd vbp vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
+xref vdd 0 vbp vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
+xgate vdd 0 vbp vcp vbus gate_bus
+xmain vdd 0 vbus vsrc main_source
+xtrim vdd vbus vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
 xpre vdd 0 data hold gate_pp gate_pn gate_np gate_nn predriver
 xbridge vsrc vsnk outp outn gate_pp gate_pn gate_np gate_nn 0 hbridge
 xsense outp outn vmid 0 sense_res

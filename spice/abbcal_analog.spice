@@ -4,11 +4,12 @@
 + code0 code1 code2 code3 code4 code5 code6 hold cmp_hi cmp_lo smp
 
 * bias
-xref VDD VSS IREF vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
+xref VDD VSS IREF vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
+xgate VDD VSS IREF vcp vbp gate_bus
 
 * source and trim
-xmain VDD VSS IREF vsrc main_source
-xtrim VDD IREF vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
+xmain VDD VSS vbp vsrc main_source
+xtrim VDD vbp vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
 
 * Code lines. Bit k switches 2^k unit gates, so the drive grows with the bit.
 xcode0 code0 VSS VSS VDD VDD code_b0 sky130_fd_sc_hd__inv_1

@@ -7,33 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -70 -70 70 -70 {}
-L 4 70 -70 70 70 {}
-L 4 70 70 -70 70 {}
-L 4 -70 70 -70 -70 {}
-L 7 -90 -40 -70 -40 {}
-T {VDD} -65 -46 0 0 0.15 0.15 {}
-L 7 -90 -20 -70 -20 {}
-T {VSS} -65 -26 0 0 0.15 0.15 {}
-L 7 -90 0 -70 0 {}
-T {vbp} -65 -6 0 0 0.15 0.15 {}
-L 7 90 -40 70 -40 {}
-T {vbias} 65 -46 0 1 0.15 0.15 {}
-L 7 90 -20 70 -20 {}
-T {ib_cmfb} 65 -26 0 1 0.15 0.15 {}
-L 7 90 0 70 0 {}
-T {ibn_cmp_hi} 65 -6 0 1 0.15 0.15 {}
-L 7 90 20 70 20 {}
-T {ibn_cmp_lo} 65 14 0 1 0.15 0.15 {}
-L 7 90 40 70 40 {}
-T {ibn_phase} 65 34 0 1 0.15 0.15 {}
-T {@symname} -50 -90 0 0 0.2 0.2 {}
-T {@name} -50 75 0 0 0.2 0.2 {}
-B 5 -92.5 -42.5 -87.5 -37.5 {name=VDD dir=inout}
-B 5 -92.5 -22.5 -87.5 -17.5 {name=VSS dir=inout}
-B 5 -92.5 -2.5 -87.5 2.5 {name=vbp dir=inout}
-B 5 87.5 -42.5 92.5 -37.5 {name=vbias dir=out}
-B 5 87.5 -22.5 92.5 -17.5 {name=ib_cmfb dir=out}
-B 5 87.5 -2.5 92.5 2.5 {name=ibn_cmp_hi dir=out}
-B 5 87.5 17.5 92.5 22.5 {name=ibn_cmp_lo dir=out}
-B 5 87.5 37.5 92.5 42.5 {name=ibn_phase dir=out}
+L 4 -70 -80 70 -80 {}
+L 4 70 -80 70 80 {}
+L 4 70 80 -70 80 {}
+L 4 -70 80 -70 -80 {}
+L 7 -90 -50 -70 -50 {}
+T {VDD} -65 -56 0 0 0.15 0.15 {}
+L 7 -90 -30 -70 -30 {}
+T {VSS} -65 -36 0 0 0.15 0.15 {}
+L 7 -90 -10 -70 -10 {}
+T {iref} -65 -16 0 0 0.15 0.15 {}
+L 7 90 -50 70 -50 {}
+T {vcp} 65 -56 0 1 0.15 0.15 {}
+L 7 90 -30 70 -30 {}
+T {vbias} 65 -36 0 1 0.15 0.15 {}
+L 7 90 -10 70 -10 {}
+T {ib_cmfb} 65 -16 0 1 0.15 0.15 {}
+L 7 90 10 70 10 {}
+T {ibn_cmp_hi} 65 4 0 1 0.15 0.15 {}
+L 7 90 30 70 30 {}
+T {ibn_cmp_lo} 65 24 0 1 0.15 0.15 {}
+L 7 90 50 70 50 {}
+T {ibn_phase} 65 44 0 1 0.15 0.15 {}
+T {@symname} -50 -100 0 0 0.2 0.2 {}
+T {@name} -50 85 0 0 0.2 0.2 {}
+B 5 -92.5 -52.5 -87.5 -47.5 {name=VDD dir=inout}
+B 5 -92.5 -32.5 -87.5 -27.5 {name=VSS dir=inout}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=iref dir=inout}
+B 5 87.5 -52.5 92.5 -47.5 {name=vcp dir=out}
+B 5 87.5 -32.5 92.5 -27.5 {name=vbias dir=out}
+B 5 87.5 -12.5 92.5 -7.5 {name=ib_cmfb dir=out}
+B 5 87.5 7.5 92.5 12.5 {name=ibn_cmp_hi dir=out}
+B 5 87.5 27.5 92.5 32.5 {name=ibn_cmp_lo dir=out}
+B 5 87.5 47.5 92.5 52.5 {name=ibn_phase dir=out}
