@@ -63,7 +63,7 @@ N 880 -130 880 -210 {lab=x}
 N 880 -210 920 -210 {lab=x}
 C {lab_pin.sym} 160 -130 0 0 {name=l4 sig_type=std_logic lab=x}
 T {Same cascode as MDC} 360 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -330 0 0 {name=MNDC
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -330 0 0 {name=MNDC
 W=80
 L=4
 nf=1
@@ -74,7 +74,7 @@ as=23.2
 ps=160.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -330 0 0 {name=l5 sig_type=std_logic lab=vcn}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 260 -330 0 1 {name=l6 sig_type=std_logic lab=VSS}
 N 260 -300 260 -270 {lab=nd}
 N 260 -270 260 -240 {lab=nd}
 C {lab_pin.sym} 260 -270 0 0 {name=l40 sig_type=std_logic lab=nd}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -210 0 0 {name=MND
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -210 0 0 {name=MND
 W=80
 L=4
 nf=1
@@ -93,17 +93,20 @@ as=23.2
 ps=160.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 260 -180 260 -210 {lab=VSS}
 N 260 -180 260 -150 {lab=VSS}
 C {lab_pin.sym} 260 -150 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {W 80 L 4, 100 uA: low Vov, so the
-sink stack fits under vbp (0.77 V
-at ss_cold). Cascodes keep the
-bottom pair at equal Vds} 360 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 -330 0 0 {name=MNSC
+T {lvt, W 80 L 4 at 100 uA: low Vth and
+Vov, so the sink stack fits under vbp
+(0.77 V at ss_cold). The cascodes keep
+the bottom pair at equal Vds. With
+nfet_01v8 the calibrate bench could
+not start at ff_hot (time step too
+small while DATA rises before VDD)} 360 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -330 0 0 {name=MNSC
 W=480
 L=4
 nf=6
@@ -114,7 +117,7 @@ as=92.8
 ps=642.32
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -330 0 0 {name=l8 sig_type=std_logic lab=vcn}
@@ -122,7 +125,7 @@ C {lab_pin.sym} 960 -330 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N 960 -300 960 -270 {lab=ns}
 N 960 -270 960 -240 {lab=ns}
 C {lab_pin.sym} 960 -270 0 0 {name=l41 sig_type=std_logic lab=ns}
-C {sky130_fd_pr/nfet_01v8.sym} 940 -210 0 0 {name=MNS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -210 0 0 {name=MNS
 W=480
 L=4
 nf=6
@@ -133,7 +136,7 @@ as=92.8
 ps=642.32
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 960 -180 960 -210 {lab=VSS}
@@ -170,7 +173,7 @@ T {Bus diode, 3 x 18 = 54 fingers of W 40 L 4
 at 600 uA: the density of the Iref diode,
 so vbp equals iref and a trim unit of four
 fingers carries 4/9 Iref. Its 1/gm against
-the source gates gives about 0.25 us} 1030 -680 0 0 0.2 0.2 {}
+the source gates gives 0.2 to 0.3 us} 1030 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -600 0 0 {name=MPCN
 W=36
 L=4
@@ -196,7 +199,7 @@ N 1680 -450 1680 -330 {lab=vcn}
 N 1680 -330 1720 -330 {lab=vcn}
 C {lab_pin.sym} 1760 -450 0 1 {name=l14 sig_type=std_logic lab=vcn}
 T {10 uA} 1830 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 -330 0 0 {name=MCN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -330 0 0 {name=MCN
 W=1.5
 L=4
 nf=1
@@ -207,7 +210,7 @@ as=0.435
 ps=3.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 1760 -300 1760 -330 {lab=VSS}
@@ -215,7 +218,8 @@ N 1760 -300 1760 -270 {lab=VSS}
 C {lab_pin.sym} 1760 -270 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {Cascode bias: W 1.5 L 4 runs
 about 13 times denser than MND,
-leaving the bottom pair 0.2 V} 1830 -360 0 0 0.2 0.2 {}
+leaving the bottom pair 0.24 to
+0.32 V} 1830 -360 0 0 0.2 0.2 {}
 T {wire load estimate} 2000 -250 0 0 0.3 0.3 {}
 C {capa.sym} 2040 -150 0 0 {name=Cw1 value=50f}
 C {lab_pin.sym} 2040 -180 0 0 {name=l16 sig_type=std_logic lab=vbp}
