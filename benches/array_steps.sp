@@ -1,6 +1,7 @@
 abbcal_subdrive trim array steps at every code, vsrc held where the driver holds it
 
 .include ../build/xschem/ref_mirror.spice
+.include ../build/xschem/gate_bus.spice
 .include ../build/xschem/trim_array.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -20,14 +21,15 @@ riref IREF 0 1meg
 ciref IREF 0 10p
 vheld vsrc 0 {vsrc_held}
 
-* bias, with its other branches loaded as when calibrating
-xref VDD VSS IREF vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
+* bias and gate bus, with the other branches loaded as when calibrating
+xref VDD VSS IREF vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
+xgate VDD VSS IREF vcp vbp gate_bus
 rcmfb ib_cmfb VSS 20k
 rhi VDD ibn_cmp_hi 20k
 rlo VDD ibn_cmp_lo 20k
 rphase VDD ibn_phase 80k
 
-xtrim VDD IREF vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
+xtrim VDD vbp vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
 
 * code bits through the top level's inverters, set by the loop below
 vcode0 code0 0 0

@@ -135,18 +135,20 @@ def deck(netlist, header, vdd, vsrc, iref, nodes):
         f".include {header}",
         f".include {netlist}",
         f".include {Path(__file__).resolve().parent.parent / 'build/xschem/ref_mirror.spice'}",
+        f".include {Path(__file__).resolve().parent.parent / 'build/xschem/gate_bus.spice'}",
         ".options reltol=1e-7 vntol=1e-10 abstol=1e-15",
         f"vdd VDD 0 {vdd}",
         "vvss VSS 0 0",
         f"iiref IREF 0 {iref}",
         "riref IREF 0 1meg",
-        "xref VDD VSS IREF vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror",
+        "xref VDD VSS IREF vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror",
+        "xgate VDD VSS IREF vcp vbp gate_bus",
         "rcmfb ib_cmfb VSS 20k",
         "rhi VDD ibn_cmp_hi 20k",
         "rlo VDD ibn_cmp_lo 20k",
         "rphase VDD ibn_phase 80k",
         f"vheld vsrc 0 {vsrc}",
-        "xdut VDD IREF vsrc " + " ".join(f"code_b{bit}" for bit in range(BITS)) + " trim_array",
+        "xdut VDD vbp vsrc " + " ".join(f"code_b{bit}" for bit in range(BITS)) + " trim_array",
     ]
     lines += [f"vcode{bit} code_b{bit} 0 0" for bit in range(BITS)]
     lines += [".control", "set numdgt = 12", "op", "print i(vheld)"]
