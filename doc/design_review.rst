@@ -101,6 +101,15 @@ from R24 on were found while this round was built.
        least two CLK periods and its level is otherwise ignored.
      - controller testbench (wake held high after done, and a one-clock pulse); the calibrate bench
        holds wake high to the end
+   * - R12
+     - Each code step moves one unit's channel charge net into vbp, which the Iref diode's 1/gm
+       drives through about 1.1 nF (a time constant near 0.8 us). Vod at smp was 0.23 to 0.34 mV
+       from its settled value, and cal_vod_up ended at 496.47 mV at ff_hot, below Vref-.
+     - margin risk on cal_vod_up and cal_vod_down
+     - The source gates hang on a bus driven by a diode at six times Iref (cell gate_bus), fed by a
+       cascoded copy of Iref through a cascoded lvt NMOS 1:6 mirror. Residue at smp 0.024 to
+       0.051 mV; cal_vod_up at ff_hot 497.92 mV. Supply current rises by about 0.6 mA.
+     - step_residue at every corner; calibrate rows; supply_current
    * - R13
      - The offset budget root-summed a systematic offset with the random terms. The first cut had
        0.53 mV of offset without mismatch at ss_cold and 0.72 mV at ss -40 C with low res and cap,
@@ -149,12 +158,41 @@ from R24 on were found while this round was built.
        paths and the reason for each size beside its device. The generator is removed. The sorted
        netlists before and after the redraw are equal.
      - ``make netlists``; the trim array's own generator is checked by ``tests/test_schematics.py``
+   * - R18
+     - At the range rows' extremes code 0 lay about 12 codes below 500 mV (473.3 mV at ff 85 C with
+       high res and cap) and code 127 about 31 codes above (566.5 mV at ss -40 C with low res and
+       cap), and settle_down used 123 of 140 clocks.
+     - margin risk on range_low and settle_down
+     - Main source of 162 units (7.2 mA at tt), which leaves 25.5 codes at the bottom and 25.1 at
+       the top at the worst crossings.
+     - range_low, range_high, settle rows; the crossings record
+   * - R19
+     - The Iref diode used fingers of W 93 against the units' W 40, which could fall in another
+       model bin, and the drift stretch row read -1.77 % at ff_hot.
+     - stretch row missed
+     - The diode is nine fingers of W 40 L 4 (a 44.4 uA unit) and the main source is built from the
+       same finger. The W 93 fingers were not the cause (0.07 to 0.17 % more current per finger in
+       the same bin). The drift comes from the Iref diode's Vsd, which is its Vsg and falls from
+       0.70 to 0.52 V at ff from -40 to 85 C, while the sources stay near 0.85 V. The output
+       conductance of the L 4 lvt devices turns that into 1.4 % of mirror ratio. drift now reads
+       -1.00 % at tt, +0.44 % at ss_cold and -1.60 % at ff_hot, which still misses.
+     - drift (stretch)
    * - R20
-     - The main source was 32 ``mult`` copies of one kit device, which share one mismatch draw, so
-       every mismatch run overstated its spread by the square root of 32.
-     - wrong mismatch figures
-     - The main source is repeated as separate instances.
+     - The main source was 32 ``mult`` copies of one kit device, which were taken to share one
+       mismatch draw and so to overstate its spread by the square root of 32.
+     - project rule (the spread was right)
+     - The kit scales each draw by 1/sqrt(l w mult), and a 40-draw operating point at tt gave
+       0.0164 % with ``mult`` and 0.0155 % with separate instances, so the spread was not
+       overstated. The main source is now 27 separate instances all the same, as the project's rule
+       asks. One instance with fingers is refused, because the model bins end at a total W of 1010.
      - step rows with mismatch; the error budget
+   * - R21
+     - At ff_hot vbp and vsrc still crept about 0.3 mV per us at 15 us, so the 0 to 1 step was the
+       largest of every sweep (0.556 % at ff 85 C with high res and cap, Iref 110 uA, 53 ohm).
+     - margin risk on step_max
+     - The faster gate bus of R12 settles within about 2 us of the end of the supply ramp. The same
+       case now reads 0.521 % and 0.519 % for the first two steps, so code_sweep keeps its start.
+     - code_sweep at ff_hot and at the crossings
    * - R22
      - In PRBS7 the first bit after an edge ends 2.9 to 4.3 % below the long-run Vod. At each
        crossing both top switches conduct and vsrc dips by about 160 mV. The source drains behind

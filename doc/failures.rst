@@ -27,6 +27,27 @@ Code 0 too close to the range limit at ff_hot
    At ff_hot the main source has more Vsd than the diode, and code 0 reached 491 mV at Iref +10 %
    and 53 ohm against the 500 mV limit. The main source was cut to 184 units, which gives 473 mV.
 
+Single main-source instance refused
+   The model bins select on the total W (up to 1010 um), so one main source of W 7360 nf 184 has no
+   model. The main source is 27 instances of 24 fingers.
+
+Two-stage copy of Iref drifted
+   A plain copy of Iref into the NMOS diode of the gate bus was off by 1.7 to 2 % at ff_hot and moved
+   by up to 0.8 % over temperature, because its Vsd differed from the Iref diode's. Both mirrors are
+   now cascoded.
+
+Cascode starved at ff_hot
+   The Iref diode's Vsg is only 0.53 V at 85 C, and a nine-finger cascode left itself 0.17 V. An
+   18-finger cascode with a vcp diode nine times denser fixed it.
+
+calibrate could not start at ff_hot
+   With nfet_01v8 in the cascoded NMOS mirror, ngspice stopped with a time step too small at
+   0.1 ns, while DATA rises before VDD. With nfet_01v8_lvt the run starts.
+
+Bias copies rose
+   The lower Vsd of the cascoded Iref diode raised the copies MC, MB and MN by 3 to 6 %, so their
+   widths were trimmed to W 17, 34 and 68.
+
 Common-mode loop
 ----------------
 

@@ -35,11 +35,11 @@ copy draws its own mismatch.} 340 -470 0 0 0.2 0.2 {}
 N 260 -370 260 -340 {lab=drain}
 N 260 -340 260 -310 {lab=drain}
 C {lab_pin.sym} 260 -340 0 0 {name=l2 sig_type=std_logic lab=drain}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -280 0 0 {name=MW[161:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -280 0 0 {name=MW
 W=6
 L=0.35
 nf=1
-mult=1
+mult=162
 ad=1.74
 pd=12.58
 as=1.74
@@ -51,9 +51,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 -280 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 -280 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {One trim-unit switch per unit, gate at VSS,
-so every unit of the main source sees the
-Vsd of a trim unit.} 340 -310 0 0 0.2 0.2 {}
+T {The trim unit's switch, once per unit, gate at VSS,
+so every unit of the main source sees the Vsd of a
+trim unit. The copies are in parallel and their
+matching does not count, so mult keeps the
+whole-IP benches fast.} 340 -310 0 0 0.2 0.2 {}
 N 260 -250 260 -180 {lab=vsrc}
 N 260 -180 400 -180 {lab=vsrc}
 C {opin.sym} 400 -180 0 0 {name=p4 lab=vsrc}
