@@ -31,14 +31,26 @@ rphase VDD ibn_phase 80k
 
 xtrim VDD vbp vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
 
-* code bits through the top level's inverters, set by the loop below
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 0
-vcode6 code6 0 0
+* Code bits through the top level's inverters, from one swept count. The bench's bit sources are
+* ideal, because the inverters stand between them and the array.
+vcount count 0 0
+
+* Starting guesses for the bias nodes, from the operating point of the rc-extracted array (read
+* from signoff's decks at tt, ss_cold and ff_hot; the supply picks the corner as for vsrc_held). Without
+* them the first operating point of the rc-extracted array falls back to gmin stepping, which takes
+* minutes. They only shorten the first Newton iterations and set no value.
+.param slow={vdd < 1.71 ? 1 : 0} fast={vdd > 1.89 ? 1 : 0}
+.nodeset v(IREF)={slow ? 0.761 : (fast ? 1.449 : 1.109)} v(vcp)={slow ? 0.608 : (fast ? 1.213 : 0.913)}
++ v(vbp)={slow ? 0.770 : (fast ? 1.455 : 1.116)} v(xgate.m1)={slow ? 1.440 : (fast ? 1.711 : 1.573)}
++ v(xgate.x)={slow ? 0.666 : (fast ? 0.594 : 0.629)} v(xgate.vcn)={slow ? 0.945 : (fast ? 0.948 : 0.950)}
++ v(xgate.nd)={slow ? 0.237 : (fast ? 0.296 : 0.270)} v(xgate.ns)={slow ? 0.237 : (fast ? 0.300 : 0.273)}
+bcode0 code0 0 v = {vdd} * (floor((v(count) + 0.5) / 1) - 2 * floor((v(count) + 0.5) / 2))
+bcode1 code1 0 v = {vdd} * (floor((v(count) + 0.5) / 2) - 2 * floor((v(count) + 0.5) / 4))
+bcode2 code2 0 v = {vdd} * (floor((v(count) + 0.5) / 4) - 2 * floor((v(count) + 0.5) / 8))
+bcode3 code3 0 v = {vdd} * (floor((v(count) + 0.5) / 8) - 2 * floor((v(count) + 0.5) / 16))
+bcode4 code4 0 v = {vdd} * (floor((v(count) + 0.5) / 16) - 2 * floor((v(count) + 0.5) / 32))
+bcode5 code5 0 v = {vdd} * (floor((v(count) + 0.5) / 32) - 2 * floor((v(count) + 0.5) / 64))
+bcode6 code6 0 v = {vdd} * (floor((v(count) + 0.5) / 64) - 2 * floor((v(count) + 0.5) / 128))
 xcode0 code0 VSS VSS VDD VDD code_b0 sky130_fd_sc_hd__inv_1
 xcode1 code1 VSS VSS VDD VDD code_b1 sky130_fd_sc_hd__inv_1
 xcode2 code2 VSS VSS VDD VDD code_b2 sky130_fd_sc_hd__inv_1
@@ -48,38 +60,16 @@ xcode5 code5 VSS VSS VDD VDD code_b5 sky130_fd_sc_hd__inv_4
 xcode6 code6 VSS VSS VDD VDD code_b6 sky130_fd_sc_hd__inv_4
 
 .control
-* Codes are set with alter, since a reset would read the extracted array again.
-* Each op makes a new plot, so the loop state is kept in variables. A step is
-* the current change from the previous code, as a share of 500 mV across 50 ohm.
-op
-let supply = v(VDD)
+* One DC sweep of the count, so that each code starts from the solution of the one before. A step
+* is the current change from the previous code, as a share of 500 mV across 50 ohm.
+dc vcount 0 127 1
 let current = i(vheld)
-set supply = "$&supply"
-set current_before = "$&current"
-set code_now = 1
-while $code_now < 128
-  let level = $supply * (floor($code_now / 1) - 2 * floor($code_now / 2))
-  alter vcode0 dc = $&level
-  let level = $supply * (floor($code_now / 2) - 2 * floor($code_now / 4))
-  alter vcode1 dc = $&level
-  let level = $supply * (floor($code_now / 4) - 2 * floor($code_now / 8))
-  alter vcode2 dc = $&level
-  let level = $supply * (floor($code_now / 8) - 2 * floor($code_now / 16))
-  alter vcode3 dc = $&level
-  let level = $supply * (floor($code_now / 16) - 2 * floor($code_now / 32))
-  alter vcode4 dc = $&level
-  let level = $supply * (floor($code_now / 32) - 2 * floor($code_now / 64))
-  alter vcode5 dc = $&level
-  let level = $supply * (floor($code_now / 64) - 2 * floor($code_now / 128))
-  alter vcode6 dc = $&level
-  op
-  let current = i(vheld)
-  let step_pct = 100 * (current - $current_before) / 10m
+let step = current[1,127] - current[0,126]
+let index = 0
+while index < 127
+  let step_pct = 100 * step[index] / 10m
   echo "step_pct = $&step_pct"
-  set current_before = "$&current"
-  let code_next = $code_now + 1
-  set code_now = "$&code_next"
-  destroy all
+  let index = index + 1
 end
 .endc
 

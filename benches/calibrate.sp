@@ -24,10 +24,11 @@ vvrefn vrefn_src 0 pwl(0 0 {ramp} 0.497)
 rvrefn vrefn_src vrefn 1k
 cvrefn vrefn 0 100p
 
-* CLK starts after the ramp. DATA toggles every 2 us so both bridge states follow done.
+* CLK starts after the ramp, and DATA once the supply is up, because an input driven above an
+* unpowered VDD stalls the start at ff_hot. DATA toggles every 2 us so both bridge states follow done.
 vclk clk_src 0 pulse(0 {vdd} {ramp} 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 50
-vdata data_src 0 pulse(0 {vdd} 0 100p 100p {tdata/2} {tdata})
+vdata data_src 0 pulse(0 {vdd} {2*tdata} 100p 100p {tdata/2} {tdata})
 rdata data_src data 50
 
 * load

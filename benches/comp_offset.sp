@@ -54,19 +54,20 @@ CLL out_lower 0 5f
 
 .save v(out_upper) v(out_lower) v(smp) v(vdd)
 
-* Binary search on the input Vod of each comparator: twelve steps over +-8 mV
-* around its window edge, so the resolution is 4 uV. Every step is a fresh
+* Binary search on the input Vod of each comparator: nine steps over +-4 mV
+* around its window edge, so the resolution is 16 uV (an offset beyond 4 mV
+* reads as 4 mV, above the row's bound either way). Every step is a fresh
 * transient of four clocks, and the decision is read at the fourth rising edge
 * of smp, because vbias needs about three clocks to recover from the start-up
 * charge of the V6 nodes. The mismatch sample is kept across alterparam and reset.
 .control
-let upper_low = 495m
-let upper_high = 511m
-let lower_low = 489m
-let lower_high = 505m
+let upper_low = 499m
+let upper_high = 507m
+let lower_low = 493m
+let lower_high = 501m
 let found = 1
 let step = 0
-while step < 12
+while step < 9
   let upper_mid = (upper_low + upper_high)/2
   let lower_mid = (lower_low + lower_high)/2
   alterparam vod_upper = $&upper_mid

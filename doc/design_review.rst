@@ -194,7 +194,8 @@ from R24 on were found while this round was built.
        case now reads 0.521 % and 0.519 % for the first two steps, so code_sweep keeps its start.
      - code_sweep at ff_hot and at the crossings
    * - R22
-     - In PRBS7 the first bit after an edge ends 2.9 to 4.3 % below the long-run Vod. At each
+     - In PRBS7 the first bit after an edge ends 2.3 to 3.8 % below the long-run Vod (eye_level
+       96.2 to 97.7 % over tt, ss_cold, ff_hot and the crossings). At each
        crossing both top switches conduct and vsrc dips by about 160 mV. The source drains behind
        the switches hold about 30 pF, which the source current must recharge through the load path
        (about 2 ns), and the load is short of current meanwhile.

@@ -148,6 +148,14 @@ Whole-IP benches three times slower with the array in place
    254 in the schematic. One code_sweep run at tt took 131 s against 46 s. ``make merged`` merges
    the parallel fingers and drops the shorted dummies, and the same run takes 42 s.
 
+Gate bus slowed the array's first operating point
+   With the gate bus in place, the first operating point of array_steps on the rc-extracted array
+   fell back to dynamic gmin stepping (about 600 Newton iterations of 0.1 s each) and each of the
+   127 codes started from scratch, so the bench ran out of its time at every corner. One DC sweep of
+   a count source now carries each code from the one before (about 8 iterations a code), and
+   starting guesses for the bias nodes at each corner bring the first point to 8 iterations
+   (ss_cold, read from signoff's deck with ``rusage``).
+
 Logic in the loop
 -----------------
 
@@ -160,3 +168,9 @@ Two steps per clock in the whole loop
 Controller testbench read x after reset
    Icarus 13 gives 1 for ``$isunknown`` of a concatenation whose bits are all known, so the reset
    checks failed on good outputs. The testbench tests the reduction XOR for x instead.
+
+Calibration start stalled at ff_hot
+   DATA toggled from time zero, so the predriver input sat at 1.98 V while VDD still ramped from
+   zero; at ff_hot ngspice stopped at 0.11 ns with 'timestep too small' on the supply branch, and
+   both ff_hot calibrate runs gave no value. DATA now starts at 8 us, after the supply ramp, as
+   the datasheet asks of a user (no input above VDD).

@@ -143,6 +143,9 @@ def deck(netlist, header, vdd, vsrc, iref, nodes):
         "riref IREF 0 1meg",
         "xref VDD VSS IREF vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror",
         "xgate VDD VSS IREF vcp vbp gate_bus",
+        # starting guesses for the bias nodes, as in benches/array_steps.sp
+        f".nodeset v(IREF)={vdd - 0.69} v(vcp)={vdd - 0.89} v(vbp)={vdd - 0.68} v(xgate.m1)={vdd - 0.23}",
+        "+ v(xgate.x)=0.63 v(xgate.vcn)=0.95 v(xgate.nd)=0.27 v(xgate.ns)=0.27",
         "rcmfb ib_cmfb VSS 20k",
         "rhi VDD ibn_cmp_hi 20k",
         "rlo VDD ibn_cmp_lo 20k",
