@@ -54,51 +54,75 @@ CLL out_lower 0 5f
 
 .save v(out_upper) v(out_lower) v(smp) v(vdd)
 
-* Binary search on the input Vod of each comparator: nine steps over +-4 mV
+* Binary search on the input Vod of each comparator, nine steps over +-4 mV
 * around its window edge, so the resolution is 16 uV (an offset beyond 4 mV
-* reads as 4 mV, above the row's bound either way). Every step is a fresh
-* transient of four clocks, and the decision is read at the fourth rising edge
-* of smp, because vbias needs about three clocks to recover from the start-up
-* charge of the V6 nodes. The mismatch sample is kept across alterparam and reset.
+* reads as 4 mV, above the row's bound either way). One transient runs on:
+* three clocks let vbias recover from the start-up charge of the V6 nodes,
+* then each decision is read at a rising edge of smp (4th to 12th), and the
+* next input is applied 5 ns after the following CLK rise, where the trim
+* code of the whole loop would change. The decision is the output at the first
+* time point past the smp threshold.
+.csparam smp_threshold={vdd/2}
 .control
 let upper_low = 499m
 let upper_high = 507m
 let lower_low = 493m
 let lower_high = 501m
+let upper_mid = (upper_low + upper_high)/2
+let lower_mid = (lower_low + lower_high)/2
+alterparam vod_upper = $&upper_mid
+alterparam vod_lower = $&lower_mid
+reset
 let found = 1
+let clock = 1
 let step = 0
+stop when v(smp) > $&smp_threshold
+tran 1n 12.9u
 while step < 9
-  let upper_mid = (upper_low + upper_high)/2
-  let lower_mid = (lower_low + lower_high)/2
-  alterparam vod_upper = $&upper_mid
-  alterparam vod_lower = $&lower_mid
-  reset
-  tran 1n 3.95u
-
-  * decisions at smp, preset so that a failed measure shows
-  let threshold = v(vdd)[0]/2
-  let decision_upper = -1
-  let decision_lower = -1
-  meas tran decision_upper find v(out_upper) when v(smp)=$&threshold rise=4
-  meas tran decision_lower find v(out_lower) when v(smp)=$&threshold rise=4
-  if decision_upper < -0.5 or decision_lower < -0.5
+  let last = length(time) - 1
+  if time[last] > 12.85u
     let found = 0
+    break
   end
-
-  if decision_upper > threshold
-    let upper_high = upper_mid
-  else
-    let upper_low = upper_mid
+  if clock > 3
+    let decision_upper = v(out_upper)[last]
+    let decision_lower = v(out_lower)[last]
+    if decision_upper > smp_threshold
+      let upper_high = upper_mid
+    else
+      let upper_low = upper_mid
+    end
+    if decision_lower > smp_threshold
+      let lower_high = lower_mid
+    else
+      let lower_low = lower_mid
+    end
+    let step = step + 1
+    if step > 8
+      break
+    end
   end
-  if decision_lower > threshold
-    let lower_high = lower_mid
-  else
-    let lower_low = lower_mid
+  let t_next = clock * 1u + 5n
+  delete all
+  stop when time > $&t_next
+  resume
+  if clock > 3
+    let upper_mid = (upper_low + upper_high)/2
+    let lower_mid = (lower_low + lower_high)/2
+    let vpu_value = 0.75 + upper_mid/2
+    let vnu_value = 0.75 - upper_mid/2
+    let vpl_value = 0.75 + lower_mid/2
+    let vnl_value = 0.75 - lower_mid/2
+    alter vpu dc = $&vpu_value
+    alter vnu dc = $&vnu_value
+    alter vpl dc = $&vpl_value
+    alter vnl dc = $&vnl_value
   end
-  destroy
-  let step = step + 1
+  delete all
+  stop when v(smp) > $&smp_threshold
+  resume
+  let clock = clock + 1
 end
-
 if found
   let offset_upper_mv = ((upper_low + upper_high)/2 - 503m)*1e3
   let offset_lower_mv = ((lower_low + lower_high)/2 - 497m)*1e3
@@ -108,4 +132,5 @@ else
   echo "comp_offset: smp edge missing, no figure"
 end
 .endc
+
 .end
