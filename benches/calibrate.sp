@@ -64,10 +64,13 @@ adac [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_done d_fail d_ho
 rdone done 0 1meg
 rfail fail 0 1meg
 
-* A charge tolerance of 0.1 pC in place of 10 fC lets the solver take longer steps through the
-* phase edges: 29 % fewer time points and a third less time. The final Vod is the same to 1 uV, with the same
-* code and clock count (tt, Iref 110 uA, 53 ohm, from code 127: 502.917 mV in 104 clocks either way).
-.options chgtol=1e-13
+* Solver settings for speed, each checked on one run (tt, Iref 110 uA, 53 ohm, from code 127, which
+* ends at code 31 after 104 clocks in every case). A charge tolerance of 0.1 pC in place of 10 fC
+* lets the solver take longer steps through the phase edges (29 % fewer time points) and leaves Vod
+* at 502.917 mV in both bridge states. Bypassing the evaluation of devices whose terminal voltages
+* have not moved halves the load time and moves Vod to 502.952 and 502.920 mV (0.035 mV at most).
+* Together they take the run from 10.7 to 4.2 minutes (ngspice by hand, one thread, beside one other run).
+.options chgtol=1e-13 bypass=1
 
 .control
 save v(outp) v(outn) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)

@@ -7,6 +7,10 @@ config=crossings/abbcal_crossings.toml
 out=build/crossings
 rm -rf "$out"
 mkdir -p "$out"
+{
+  echo "commit $(git rev-parse HEAD)"
+  echo "changes $(git status --porcelain --untracked-files=no | wc -l)"
+} >"$out/source.txt"
 
 run() {
   local name=$1
