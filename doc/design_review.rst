@@ -211,9 +211,11 @@ from R24 on were found while this round was built.
      - hides a wrong figure
      - Every figure of code_sweep, transmit, cmfb_loop, comp_loop and calibrate is computed from
        the waveform by ``benches/measure.py``, which the bench runs as its post step and the tests
-       run on signals with known answers. The comp_offset flip search is tested by running the
-       bench deck on ideal comparators with known offsets.
-     - ``tests/test_measure.py``, ``tests/test_comp_offset.py``, ``tests/test_comp_benches.py``
+       run on signals with known answers. The comp_offset search is tested by running the bench
+       deck on ideal comparators with known offsets, and the array_steps step extraction by running
+       its deck on an ideal array with known steps.
+     - ``tests/test_measure.py``, ``tests/test_comp_offset.py``, ``tests/test_comp_benches.py``,
+       ``tests/test_array_steps.py``
    * - R24
      - The first drawn array ran vbp beside code_b0 in every row (218 fF). With the array in place,
        code_sweep read steps from 0.156 to 0.691 %, alternating with bit 0.
