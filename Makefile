@@ -57,6 +57,6 @@ build/merged/trim_array.spice: build/layout/trim_array.gds build/xschem/trim_arr
 array-rails: netlists layout
 	signoff sim signoff/trim_array.toml array_rails -j 2
 
-# Blocks at the crossings beyond the CI corners; writes doc/crossings.rst (about 45 minutes on 8 cores)
+# Blocks at the crossings beyond the CI corners; writes doc/crossings.rst (34 minutes on 8 cores)
 crossings: all
 	bash crossings/run.sh

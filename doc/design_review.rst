@@ -107,8 +107,10 @@ from R24 on were found while this round was built.
        from its settled value, and cal_vod_up ended at 496.47 mV at ff_hot, below Vref-.
      - margin risk on cal_vod_up and cal_vod_down
      - The source gates hang on a bus driven by a diode at six times Iref (cell gate_bus), fed by a
-       cascoded copy of Iref through a cascoded lvt NMOS 1:6 mirror. Residue at smp 0.024 to
-       0.051 mV; cal_vod_up at ff_hot 497.92 mV. Supply current rises by about 0.6 mA.
+       cascoded copy of Iref through a cascoded lvt NMOS 1:6 mirror. Residue at smp 0.041 to
+       0.093 mV with the extracted array in place (step_residue through ``signoff sim`` on commit
+       c5267b6, three corners, nominal and extreme Iref and load); cal_vod_up at ff_hot 497.85 mV
+       in the full CI run. Supply current rises by about 0.6 mA.
      - step_residue at every corner; calibrate rows; supply_current
    * - R13
      - The offset budget root-summed a systematic offset with the random terms. The first cut had
@@ -119,8 +121,10 @@ from R24 on were found while this round was built.
      - The plate move no longer kicks V6 (see R15). A 160 kohm res_high_po across the first-stage
        outputs shortens its recovery, and the first buffer inverter is auto-zeroed through a 50 fF
        capacitor, so the gap between vbias and its trip point leaves the budget. Systematic offset
-       0.01 to 0.12 mV at the three corners and five crossings. A 1 mV input resolves 192 to 254 ns
-       before smp at the corners and 130 ns or more at the crossings.
+       0.02 to 0.09 mV at the three corners and five crossings (comp_offset without mismatch,
+       ``signoff sim`` and the crossings record, in steps of 16 uV). A 1 mV input resolves 193 to 244 ns
+       before smp at the corners and 153 to 250 ns before it at the crossings (comp_decision through
+       ``signoff sim`` on commit c5267b6, with both configurations).
      - offset_upper and offset_lower (30 samples at three corners); comp_decision; the crossings
        record
    * - R14
@@ -139,8 +143,9 @@ from R24 on were found while this round was built.
      - margin risk on the calibrated rows
      - Break, share, make: s2_b opens with S1c, a share phase joins the two floating plates, and s2
        closes after it. C1 takes VSS and C2 takes OUTP in phase I, then VREF and OUTN, so the joined
-       plates settle near the targets and the move draws almost no charge. Kick 0.11 to 0.61 mV
-       peak, under 0.002 mV at smp.
+       plates settle near the targets and the move draws almost no charge. Kick 0.24 to 0.51 mV
+       peak, at most 0.0005 mV at smp, with 3.0 to 9.7 ns between break and make (comp_timing
+       through ``signoff sim`` on commit c5267b6, extracted array in place).
      - comp_timing at tt, ss_cold and ff_hot
    * - R16
      - A crossing of passives against transistors cannot become a row through ``at``, which moves

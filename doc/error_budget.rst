@@ -5,7 +5,9 @@ The driver is a current source into a floating load, so Vod before trimming is t
 times the load. We trim that product at every wake-up, which leaves two questions: whether the trim
 range covers every untrimmed Vod the specification's ranges allow, and how far from 500 mV the loop
 can stop. Every figure below is from the schematic netlists with the drawn trim array extracted in
-place, unless a line says otherwise, and names the run that made it.
+place (with its wiring capacitance), unless a line says otherwise, and names the run that made it.
+"The full run" is ``signoff run signoff/abbcal.toml`` as ``.ci/run`` ran it on a clean clone of
+commit e8dbd22; "the crossings record" is ``make crossings`` on the same commit.
 
 Untrimmed spread
 ----------------
@@ -31,7 +33,7 @@ Vod there. Vod moves almost linearly with the code, so the shares hold over the 
        with it.
    * - Process and corner
      - -1.8 to +2.7 %
-     - code_sweep at nominal Iref and load in ``signoff run signoff/abbcal.toml``: code 0 at
+     - code_sweep at nominal Iref and load in the full run: code 0 at
        356.97 mV (ss_cold), 363.66 mV (tt) and 373.45 mV (ff_hot).
    * - Supply, 1.62 to 1.98 V
      - 1.8 to 2.3 %
@@ -73,20 +75,25 @@ both offsets, so the loop cannot jump over it.
    * - Comparator residual offset, mean plus 3 sigma
      - 0.54 mV
      - offset_upper and offset_lower in the full run, 30 samples, worst at ss_cold. The part
-       without mismatch is at most 0.12 mV (comp_offset in the crossings record).
+       without mismatch is at most 0.09 mV, in steps of 16 uV (comp_offset without mismatch
+       through ``signoff sim`` at tt, ss_cold and ff_hot on commit c5267b6, whose benches are those
+       of e8dbd22: -0.02, -0.09 and -0.02 mV; at most 0.04 mV in the crossings record).
    * - Largest step
      - 2.28 mV (0.455 %)
      - step_max in the full run; the window less both offsets is 4.9 mV
    * - Gate-bus residue at smp after a step
-     - 0.053 mV
-     - step_residue at ff_hot with 90 uA and 48 ohm (``signoff sim``, schematic array)
+     - 0.093 mV
+     - step_residue through ``signoff sim`` on commit c5267b6 at tt, ss_cold and ff_hot, at
+       nominal Iref and load and at each pair of 90 or 110 uA with 48 or 53 ohm: 0.041 to 0.093 mV,
+       largest at ff_hot with 90 uA and 53 ohm
    * - Bottom-plate kick left at smp
-     - 0.002 mV
-     - comp_timing at tt, ss_cold and ff_hot (``signoff sim``, schematic array)
+     - 0.0005 mV
+     - comp_timing through ``signoff sim`` on commit c5267b6 at tt, ss_cold and ff_hot (peak kick
+       0.24 to 0.51 mV, gone by smp)
 
-The terms add linearly, so the calibrated Vod lies within 496.41 to 503.59 mV, 0.72 % either side
-of 500 mV, against the 1 % of the specification. The whole-loop runs gave 497.0 to 502.9 mV over
-the three corners (calibrate in the full run, and at ff_hot in ``signoff sim``).
+The terms add linearly, so the calibrated Vod lies within 496.36 to 503.64 mV, 0.73 % either side
+of 500 mV, against the 1 % of the specification. The whole-loop runs gave 496.95 to 502.95 mV over
+the three corners (calibrate in the full run).
 
 Two effects are outside this budget. The calibrated Vod drifts with temperature when the lane is
 not recalibrated (the drift stretch row, -1.62 % at ff_hot read at -40 C). In PRBS7 at 400 Mb/s

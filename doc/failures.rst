@@ -174,3 +174,15 @@ Calibration start stalled at ff_hot
    zero; at ff_hot ngspice stopped at 0.11 ns with 'timestep too small' on the supply branch, and
    both ff_hot calibrate runs gave no value. DATA now starts at 8 us, after the supply ramp, as
    the datasheet asks of a user (no input above VDD).
+
+Benches and CI
+--------------
+
+CI over its time
+   With the array in place, the first CI run with every bench working took 29.7 minutes on 8
+   cores, and the longest calibrate run 9.4 minutes. comp_offset spent 4,500 core-seconds in 90
+   runs of nine fresh four-clock transients, and the array's configuration ran its single-threaded
+   layout checks after the whole IP's. comp_offset now searches in one transient of twelve clocks
+   (the same offsets within its 16 uV step), calibrate runs with a charge tolerance of 0.1 pC and
+   device bypass (Vod within 0.035 mV of the default settings in the checked run), and CI runs both
+   configurations at once: 19.0 minutes, with the longest calibrate run at 7.4 minutes.
