@@ -1,36 +1,24 @@
 """The array_steps step extraction, run as the bench deck on an ideal array with known steps."""
 
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-STUBS = ROOT / "tests" / "cases" / "array_steps"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stub_deck import run_deck  # noqa: E402
+
+STUBS = Path(__file__).resolve().parent / "cases" / "array_steps"
 KIT_CELLS = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def steps(tmp_path, step, extra=0.0, jump_code=64, base=7e-3, cells=("ref_mirror", "gate_bus", "trim_array")):
     """Run benches/array_steps.sp with the stand-in cells; return the printed steps and the log."""
-    (tmp_path / "benches").mkdir()
-    folder = tmp_path / "build" / "xschem"
-    folder.mkdir(parents=True)
-    for cell in cells:
-        shutil.copy(STUBS / f"{cell}.spice", folder / f"{cell}.spice")
-
-    title, rest = (ROOT / "benches" / "array_steps.sp").read_text().split("\n", 1)
-    assert KIT_CELLS in rest
-    rest = rest.replace(KIT_CELLS, f".include {STUBS / 'inverters.spice'}")
-    known = (f".param stub_base={base} stub_step={step} stub_extra={extra} "
-             f"stub_jump_code={jump_code}\n")
-    deck = tmp_path / "benches" / "array_steps.sp"
-    deck.write_text(f"{title}\n{known}{rest}")
-
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
+    known = f".param stub_base={base} stub_step={step} stub_extra={extra} stub_jump_code={jump_code}"
+    log = run_deck(tmp_path, "array_steps", cells, known,
+                   replace=[(KIT_CELLS, f".include {STUBS / 'inverters.spice'}")])
     return [float(value) for value in re.findall(r"^step_pct = (\S+)$", log, flags=re.MULTILINE)], log
 
 

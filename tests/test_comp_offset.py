@@ -1,33 +1,22 @@
 """The comp_offset flip search, run as the bench deck on ideal comparators with known offsets."""
 
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-STUBS = ROOT / "tests" / "cases" / "comp_offset"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stub_deck import run_deck  # noqa: E402
+
 CELLS = ("ref_mirror", "phase_gen", "sc_comparator")
 
 
 def search(tmp_path, upper, lower, smp_level=1.8):
     """Run benches/comp_offset.sp with the stand-in cells; return its figures and its log."""
-    (tmp_path / "benches").mkdir()
-    cells = tmp_path / "build" / "xschem"
-    cells.mkdir(parents=True)
-    for cell in CELLS:
-        shutil.copy(STUBS / f"{cell}.spice", cells / f"{cell}.spice")
-
-    title, rest = (ROOT / "benches" / "comp_offset.sp").read_text().split("\n", 1)
-    known = f".param stub_offset_upper={upper} stub_offset_lower={lower} stub_smp_level={smp_level}\n"
-    deck = tmp_path / "benches" / "comp_offset.sp"
-    deck.write_text(f"{title}\n{known}{rest}")
-
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
+    known = f".param stub_offset_upper={upper} stub_offset_lower={lower} stub_smp_level={smp_level}"
+    log = run_deck(tmp_path, "comp_offset", CELLS, known)
     figures = {name: float(value) for name, value in
                re.findall(r"^(offset_\w+_mv) = (\S+)$", log, flags=re.MULTILINE)}
     return figures, log
