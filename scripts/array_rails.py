@@ -13,6 +13,18 @@ PORTS = ["VDD", "vbp", "vsrc"] + [f"code_b{bit}" for bit in range(BITS)]
 # vsrc as the driver holds it at code 48 (benches/array_steps.sp)
 VSRC_HELD = {"tt": 1.1188, "ss_cold": 1.1328, "ff_hot": 1.1132}
 
+# Starting guesses for the bias nodes, read from the rc-extracted array's operating point at each
+# corner (the same values as benches/array_steps.sp); without them the operating point falls back to
+# gmin stepping. They set no value.
+GUESSES = {
+    "tt": {"IREF": 1.109, "vcp": 0.913, "vbp": 1.116, "xgate.m1": 1.573,
+           "xgate.x": 0.629, "xgate.vcn": 0.950, "xgate.nd": 0.270, "xgate.ns": 0.273},
+    "ss_cold": {"IREF": 0.761, "vcp": 0.608, "vbp": 0.770, "xgate.m1": 1.440,
+                "xgate.x": 0.666, "xgate.vcn": 0.945, "xgate.nd": 0.237, "xgate.ns": 0.237},
+    "ff_hot": {"IREF": 1.449, "vcp": 1.213, "vbp": 1.455, "xgate.m1": 1.711,
+               "xgate.x": 0.594, "xgate.vcn": 0.948, "xgate.nd": 0.296, "xgate.ns": 0.300},
+}
+
 
 class Unreadable(Exception):
     pass
@@ -129,7 +141,7 @@ def voltages(log):
     return found
 
 
-def deck(netlist, header, vdd, vsrc, iref, nodes):
+def deck(netlist, header, vdd, vsrc, iref, nodes, guesses):
     lines = [
         "trim array rails, every unit on",
         f".include {header}",
@@ -143,9 +155,7 @@ def deck(netlist, header, vdd, vsrc, iref, nodes):
         "riref IREF 0 1meg",
         "xref VDD VSS IREF vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror",
         "xgate VDD VSS IREF vcp vbp gate_bus",
-        # starting guesses for the bias nodes, as in benches/array_steps.sp
-        f".nodeset v(IREF)={vdd - 0.69} v(vcp)={vdd - 0.89} v(vbp)={vdd - 0.68} v(xgate.m1)={vdd - 0.23}",
-        "+ v(xgate.x)=0.63 v(xgate.vcn)=0.95 v(xgate.nd)=0.27 v(xgate.ns)=0.27",
+        ".nodeset " + " ".join(f"v({node})={value}" for node, value in guesses.items()),
         "rcmfb ib_cmfb VSS 20k",
         "rhi VDD ibn_cmp_hi 20k",
         "rlo VDD ibn_cmp_lo 20k",
@@ -165,7 +175,7 @@ def main():
         netlist, header, folder = (Path(os.environ[key]) for key in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
         corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
         iref = os.environ.get("SIGNOFF_IREF", "100u")
-        vsrc = VSRC_HELD[corner]
+        vsrc, guesses = VSRC_HELD[corner], GUESSES[corner]
     except (KeyError, ValueError) as error:
         print(f"array_rails: needs signoff's environment and a known corner ({error})", file=sys.stderr)
         return 2
@@ -175,7 +185,7 @@ def main():
             raise Unreadable(f"ports {' '.join(ports)}")
         bits = units(elements)
         nodes = {node.lower() for group in bits.values() for unit in group for node in unit}
-        (folder / "rails.sp").write_text(deck(netlist, header, vdd, vsrc, iref, nodes))
+        (folder / "rails.sp").write_text(deck(netlist, header, vdd, vsrc, iref, nodes, guesses))
         run = subprocess.run(["ngspice", "-b", "rails.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "rails.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0 or re.search(r"(?im)^\s*error", run.stdout + run.stderr):
