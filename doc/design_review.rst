@@ -132,8 +132,8 @@ from R24 on were found while this round was built.
        64 step at nominal Iref and load came within a few hundredths of a percent of 0.32 %.
      - margin risk on step_min_mismatch
      - Common-centroid placement (bit 6 on a checkerboard), VDD mesh in met4 and met5 fed at the
-       middle of both sides. The extracted mesh leaves 6.7 uV between any bit's mean VDD and the
-       rest, against 0.05 mV.
+       middle of both sides. The extracted mesh leaves 6.9 uV between any bit's mean VDD and the
+       rest, against 0.05 mV (``make array-rails`` on commit fa85fcd).
      - array_step on the rc-extracted array (``signoff/trim_array.toml``); ``make array-rails``
        (``doc/trim_array_rails.rst``)
    * - R15

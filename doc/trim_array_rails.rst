@@ -26,32 +26,31 @@ found from the code line of the switch that each unit's drain reaches.
 Results
 -------
 
-Run of commit 7d85b8f, extracted layout, all 127 units on:
+Run of commit fa85fcd (``make array-rails``), rc-extracted layout, all 127 units on:
 
 ============  ==============  =============  ==============
 Figure        tt              ss_cold        ff_hot
 ============  ==============  =============  ==============
-Array current 5.429 mA        5.300 mA       5.527 mA
-Largest drop  1.236 mV        1.207 mV       1.259 mV
-Bit 0         -0.0066 mV      -0.0064 mV     -0.0067 mV
-Bit 1         -0.0016 mV      -0.0016 mV     -0.0016 mV
-Bit 2         -0.0007 mV      -0.0007 mV     -0.0007 mV
-Bit 3         +0.0000 mV      +0.0000 mV     +0.0000 mV
+Array current 5.637 mA        5.503 mA       5.743 mA
+Largest drop  1.284 mV        1.253 mV       1.308 mV
+Bit 0         -0.0068 mV      -0.0066 mV     -0.0069 mV
+Bit 1         -0.0017 mV      -0.0016 mV     -0.0017 mV
+Bit 2         -0.0007 mV      -0.0007 mV     -0.0008 mV
+Bit 3         +0.0000 mV      +0.0000 mV     +0.0001 mV
 Bit 4         -0.0007 mV      -0.0007 mV     -0.0007 mV
-Bit 5         +0.0010 mV      +0.0010 mV     +0.0010 mV
+Bit 5         +0.0010 mV      +0.0010 mV     +0.0011 mV
 Bit 6         -0.0001 mV      -0.0001 mV     -0.0001 mV
 ============  ==============  =============  ==============
 
 The bit rows give the mean VDD at that bit's sources less the mean at all other units. The worst is
-bit 0, the single unit beside the centre, at 6.7 uV, an eighth of the 0.05 mV budget. Bit 6 on its
+bit 0, the single unit beside the centre, at 6.9 uV, under a seventh of the 0.05 mV budget. Bit 6 on its
 checkerboard sees the same mean as the rest within 0.1 uV.
 
 The largest drop is from the VDD port to the farthest source. Most of it lies in the trunk between
 the port and the side bars, so it is common to all units. It does not enter the bit means, but it
 lowers every unit's current by about 2 % at full scale against the reference mirror, whose VDD is
-the port's. The array_steps bench shows it as steps that fall from 0.431 % at code 1 to 0.423 % at
-code 127 at tt (0.422 % to 0.413 % at ss_cold), where the schematic gives 0.432 % for every step at
-tt.
+the port's. array_steps in the CI run of commit e4056a6 shows it as steps that fall from 0.448 % at
+code 1 to 0.440 % at code 127 at tt (0.438 % to 0.428 % at ss_cold, 0.450 % to 0.443 % at ff_hot).
 In the chip the array's side bars can be fed from the supply grid directly, which removes most of
 the trunk.
 
