@@ -144,8 +144,8 @@ From code 0 at nominal conditions the calibration at tt stops at code 60 after 6
 The step_residue and comp_timing figures in these notes come from `signoff sim` runs of those
 benches at tt, ss_cold and ff_hot on commit c5267b6, with the extracted array in place, and the
 unity-gain and eye figures from the CI run above. The sizes are design values. The vsrc dip, the
-30 pF and the 2 ns of the eye paragraph come from transmit runs at tt outside CI on the schematic
-netlists, which are not committed as records (review finding R22).
+30 pF and the 2 ns of the eye paragraph come from scratch transmit runs at tt outside CI, which
+are not committed as records (review finding R22).
 
 The source is a pfet_01v8_lvt main source of 162 unit equivalents (7.2 mA at tt) and 127 trim units
 of 44.4 uA, each a separate W 160 L 4 device with its own series switch. The Iref diode, the main
