@@ -31,25 +31,25 @@ Vcode3 a3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vcode4 a4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vcode5 a5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 Vcode6 a6 0 {vdd*(floor(code/64)-2*floor(code/128))}
-Xinv0 a0 0 0 vdd vdd code_b0 sky130_fd_sc_hd__inv_4
-Xinv1 a1 0 0 vdd vdd code_b1 sky130_fd_sc_hd__inv_4
-Xinv2 a2 0 0 vdd vdd code_b2 sky130_fd_sc_hd__inv_4
-Xinv3 a3 0 0 vdd vdd code_b3 sky130_fd_sc_hd__inv_4
-Xinv4 a4 0 0 vdd vdd code_b4 sky130_fd_sc_hd__inv_4
-Xinv5 a5 0 0 vdd vdd code_b5 sky130_fd_sc_hd__inv_4
-Xinv6 a6 0 0 vdd vdd code_b6 sky130_fd_sc_hd__inv_4
+Xinv0 a0 vcas 0 vdd vdd code_b0 sky130_fd_sc_hd__inv_4
+Xinv1 a1 vcas 0 vdd vdd code_b1 sky130_fd_sc_hd__inv_4
+Xinv2 a2 vcas 0 vdd vdd code_b2 sky130_fd_sc_hd__inv_4
+Xinv3 a3 vcas 0 vdd vdd code_b3 sky130_fd_sc_hd__inv_4
+Xinv4 a4 vcas 0 vdd vdd code_b4 sky130_fd_sc_hd__inv_4
+Xinv5 a5 vcas 0 vdd vdd code_b5 sky130_fd_sc_hd__inv_4
+Xinv6 a6 vcas 0 vdd vdd code_b6 sky130_fd_sc_hd__inv_4
 Xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__inv_4
 
 * driver held with OUTP high
 Xref vdd 0 vbp vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
-Xgate vdd 0 vbp vcp vbus gate_bus
-Xmain vdd 0 vbus vsrc main_source
+Xgate vdd 0 vbp vcp vbus vcas gate_bus
+Xmain vdd 0 vbus vcas vsrc main_source
 Xtrim vdd vbus vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
 Xpre vdd 0 data hold gate_pp gate_pn gate_np gate_nn predriver
 Xbridge vsrc vsnk outp outn gate_pp gate_pn gate_np gate_nn 0 hbridge
 Xsense outp outn vmid 0 sense_res
 Xamp vdd 0 vmid vcm ib_cmfb vg_amp cmfb_amp
-Xsink vsnk vg 0 sink
+Xsink outp outn vsnk vg 0 sink
 RL outp outn 50
 CLP outp 0 2p
 CLN outn 0 2p

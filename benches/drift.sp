@@ -30,24 +30,24 @@ vcode3 a3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vcode4 a4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vcode5 a5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vcode6 a6 0 {vdd*(floor(code/64)-2*floor(code/128))}
-xinv0 a0 0 0 vdd vdd code_b0 sky130_fd_sc_hd__inv_1
-xinv1 a1 0 0 vdd vdd code_b1 sky130_fd_sc_hd__inv_1
-xinv2 a2 0 0 vdd vdd code_b2 sky130_fd_sc_hd__inv_1
-xinv3 a3 0 0 vdd vdd code_b3 sky130_fd_sc_hd__inv_2
-xinv4 a4 0 0 vdd vdd code_b4 sky130_fd_sc_hd__inv_2
-xinv5 a5 0 0 vdd vdd code_b5 sky130_fd_sc_hd__inv_4
-xinv6 a6 0 0 vdd vdd code_b6 sky130_fd_sc_hd__inv_4
+xinv0 a0 vcas 0 vdd vdd code_b0 sky130_fd_sc_hd__inv_1
+xinv1 a1 vcas 0 vdd vdd code_b1 sky130_fd_sc_hd__inv_1
+xinv2 a2 vcas 0 vdd vdd code_b2 sky130_fd_sc_hd__inv_1
+xinv3 a3 vcas 0 vdd vdd code_b3 sky130_fd_sc_hd__inv_2
+xinv4 a4 vcas 0 vdd vdd code_b4 sky130_fd_sc_hd__inv_2
+xinv5 a5 vcas 0 vdd vdd code_b5 sky130_fd_sc_hd__inv_4
+xinv6 a6 vcas 0 vdd vdd code_b6 sky130_fd_sc_hd__inv_4
 xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
 
 xref vdd 0 vbp vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
-xgate vdd 0 vbp vcp vbus gate_bus
-xmain vdd 0 vbus vsrc main_source
+xgate vdd 0 vbp vcp vbus vcas gate_bus
+xmain vdd 0 vbus vcas vsrc main_source
 xtrim vdd vbus vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
 xpre vdd 0 data hold gate_pp gate_pn gate_np gate_nn predriver
 xbridge vsrc vsnk outp outn gate_pp gate_pn gate_np gate_nn 0 hbridge
 xsense outp outn vmid 0 sense_res
 xamp vdd 0 vmid vcm ib_cmfb vg cmfb_amp
-xsink vsnk vg 0 sink
+xsink outp outn vsnk vg 0 sink
 rload outp outn {rload}
 coutp outp 0 2p
 coutn outn 0 2p

@@ -18,11 +18,14 @@ VSRC_HELD = {"tt": 1.1188, "ss_cold": 1.1328, "ff_hot": 1.1132}
 # gmin stepping. They set no value.
 GUESSES = {
     "tt": {"IREF": 1.109, "vcp": 0.913, "vbp": 1.116, "xgate.m1": 1.573,
-           "xgate.x": 0.629, "xgate.vcn": 0.950, "xgate.nd": 0.270, "xgate.ns": 0.273},
+           "xgate.x": 0.629, "xgate.vcn": 0.950, "xgate.nd": 0.270, "xgate.ns": 0.273,
+           "vcas": 0.636},
     "ss_cold": {"IREF": 0.761, "vcp": 0.608, "vbp": 0.770, "xgate.m1": 1.440,
-                "xgate.x": 0.666, "xgate.vcn": 0.945, "xgate.nd": 0.237, "xgate.ns": 0.237},
+                "xgate.x": 0.666, "xgate.vcn": 0.945, "xgate.nd": 0.237, "xgate.ns": 0.237,
+                "vcas": 0.356},
     "ff_hot": {"IREF": 1.449, "vcp": 1.213, "vbp": 1.455, "xgate.m1": 1.711,
-               "xgate.x": 0.594, "xgate.vcn": 0.948, "xgate.nd": 0.296, "xgate.ns": 0.300},
+               "xgate.x": 0.594, "xgate.vcn": 0.948, "xgate.nd": 0.296, "xgate.ns": 0.300,
+               "vcas": 0.917},
 }
 
 
@@ -154,7 +157,7 @@ def deck(netlist, header, vdd, vsrc, iref, nodes, guesses):
         f"iiref IREF 0 {iref}",
         "riref IREF 0 1meg",
         "xref VDD VSS IREF vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror",
-        "xgate VDD VSS IREF vcp vbp gate_bus",
+        "xgate VDD VSS IREF vcp vbp vcas gate_bus",
         ".nodeset " + " ".join(f"v({node})={value}" for node, value in guesses.items()),
         "rcmfb ib_cmfb VSS 20k",
         "rhi VDD ibn_cmp_hi 20k",
@@ -163,7 +166,7 @@ def deck(netlist, header, vdd, vsrc, iref, nodes, guesses):
         f"vheld vsrc 0 {vsrc}",
         "xdut VDD vbp vsrc " + " ".join(f"code_b{bit}" for bit in range(BITS)) + " trim_array",
     ]
-    lines += [f"vcode{bit} code_b{bit} 0 0" for bit in range(BITS)]
+    lines += [f"vcode{bit} code_b{bit} vcas 0" for bit in range(BITS)]
     lines += [".control", "set numdgt = 12", "op", "print i(vheld)"]
     lines += [f"print v(xdut.{node})" for node in sorted(nodes)]
     lines += [".endc", ".end", ""]

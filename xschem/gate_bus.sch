@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gate bus of the main source and trim units} 40 -900 0 0 0.4 0.4 {}
+T {gate buses of the main source and trim units} 40 -900 0 0 0.4 0.4 {}
 T {A copy of Iref, mirrored six times into the bus diode, sets vbp. The diode's gm, six times that of the Iref diode,
 sets how fast vbp recovers from the charge that each code step moves into the 1 nF of source gates.} 40 -850 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -760 0 1 {name=p1 lab=VDD}
@@ -221,6 +221,81 @@ about 13 times denser than MND,
 leaving the bottom pair 0.24 to
 0.32 V} 1830 -360 0 0 0.2 0.2 {}
 T {wire load estimate} 2000 -250 0 0 0.3 0.3 {}
+T {cascode gate of the switches} 1260 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -600 0 0 {name=MPV
+W=5
+L=1.5
+nf=5
+mult=1
+ad=0.87
+pd=7.74
+as=0.87
+ps=7.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1340 -660 1340 -630 {lab=VDD}
+N 1340 -630 1340 -600 {lab=VDD}
+C {lab_pin.sym} 1340 -660 0 1 {name=l20 sig_type=std_logic lab=VDD}
+N 1340 -570 1340 -540 {lab=vcas}
+N 1260 -600 1300 -600 {lab=vcas}
+N 1260 -600 1260 -540 {lab=vcas}
+N 1260 -540 1340 -540 {lab=vcas}
+N 1340 -540 1340 -450 {lab=vcas}
+N 1340 -450 1340 -240 {lab=vcas}
+N 1340 -450 1600 -450 {lab=vcas}
+C {opin.sym} 1600 -450 0 0 {name=p6 lab=vcas}
+T {Diode, five fingers of W 1 L 1.5 at 50 uA: vcas sits
+1.16 V below VDD at tt, 1.26 V at ss_cold and 1.06 V
+at ff_hot. At tt that leaves each unit 0.43 V of Vsd,
+and a selected switch stays in saturation while vsrc
+is below vcas plus its threshold. It follows VDD and
+the PMOS threshold, as both of those need} 1000 -730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 -210 0 0 {name=MNV
+W=40
+L=4
+nf=1
+mult=1
+ad=11.6
+pd=80.58
+as=11.6
+ps=80.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -210 0 0 {name=l21 sig_type=std_logic lab=x}
+N 1340 -180 1340 -210 {lab=VSS}
+N 1340 -180 1340 -150 {lab=VSS}
+C {lab_pin.sym} 1340 -150 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {Half of MND: 50 uA. No cascode,
+vcas leaves too little room} 1370 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -600 0 0 {name=MCV
+W=100
+L=20
+nf=10
+mult=1
+ad=14.5
+pd=102.9
+as=17.4
+ps=123.48
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1500 -600 1460 -600 {lab=vcas}
+N 1460 -600 1460 -450 {lab=vcas}
+N 1540 -660 1540 -630 {lab=VDD}
+N 1540 -630 1540 -600 {lab=VDD}
+N 1540 -600 1540 -570 {lab=VDD}
+C {lab_pin.sym} 1540 -660 0 1 {name=l23 sig_type=std_logic lab=VDD}
+T {Gate capacitor to VDD, W 100 L 20:
+about 17 pF holds vcas when a code
+step pulls the switch gates to it} 1570 -560 0 0 0.2 0.2 {}
 C {capa.sym} 2040 -150 0 0 {name=Cw1 value=50f}
 C {lab_pin.sym} 2040 -180 0 0 {name=l16 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2040 -120 0 0 {name=l17 sig_type=std_logic lab=VSS}

@@ -9,6 +9,8 @@ T {Always on. It is built from the trim unit's finger and switch, so it follows 
 C {iopin.sym} 60 -520 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 60 -490 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 80 -400 0 0 {name=p3 lab=vbp}
+C {ipin.sym} 80 -280 0 0 {name=p5 lab=vcas}
+N 80 -280 220 -280 {lab=vcas}
 N 80 -400 220 -400 {lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -400 0 0 {name=MS[26:0]
 W=960
@@ -49,11 +51,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -280 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 -280 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {The trim unit's switch, once per unit, gate at VSS,
-so every unit of the main source sees the Vsd of a
-trim unit. The copies are in parallel and their
+T {The trim unit's switch, once per unit, gate at vcas
+like a selected unit's switch, so every unit of the
+main source sees the Vsd of a trim unit and the
+switches cascode the source drains. The copies are in parallel and their
 matching does not count, so mult keeps the
 whole-IP benches fast.} 340 -310 0 0 0.2 0.2 {}
 N 260 -250 260 -180 {lab=vsrc}

@@ -17,6 +17,8 @@ L 7 -90 0 -70 0 {}
 T {VSS} -65 -6 0 0 0.15 0.15 {}
 L 7 -90 20 -70 20 {}
 T {vbp} -65 14 0 0 0.15 0.15 {}
+L 7 -90 40 -70 40 {}
+T {vcas} -65 34 0 0 0.15 0.15 {}
 L 7 90 -20 70 -20 {}
 T {vsrc} 65 -26 0 1 0.15 0.15 {}
 T {@symname} -50 -70 0 0 0.2 0.2 {}
@@ -24,4 +26,5 @@ T {@name} -50 55 0 0 0.2 0.2 {}
 B 5 -92.5 -22.5 -87.5 -17.5 {name=VDD dir=inout}
 B 5 -92.5 -2.5 -87.5 2.5 {name=VSS dir=inout}
 B 5 -92.5 17.5 -87.5 22.5 {name=vbp dir=in}
+B 5 -92.5 37.5 -87.5 42.5 {name=vcas dir=in}
 B 5 87.5 -22.5 92.5 -17.5 {name=vsrc dir=out}
