@@ -181,6 +181,11 @@ from R24 on were found while this round was built.
        0.70 to 0.52 V at ff from -40 to 85 C, while the sources stay near 0.85 V. The output
        conductance of the L 4 lvt devices turns that into 1.4 % of mirror ratio. drift now reads
        -1.00 % at tt, +0.44 % at ss_cold and -1.60 % at ff_hot, which still misses.
+       With the cascode of R22 the units' Vsd is the vcas diode's Vsg less a switch's (0.43 V at
+       tt), which falls at -40 C where the Iref diode's rises. The worst drift now reads -0.92 % at
+       tt, -0.42 % at ss_cold and -2.28 % at ff_hot, read at -40 C (CI run on c6e60f0). Making the
+       units' Vsd follow the Iref diode's would take a vcas that tracks vbp less a switch's Vsg,
+       which leaves the cascode no headroom at 1.62 V. Not mended.
      - drift (stretch)
    * - R20
      - The main source was 32 ``mult`` copies of one kit device, which were taken to share one
@@ -199,17 +204,33 @@ from R24 on were found while this round was built.
        case now reads 0.521 % and 0.519 % for the first two steps, so code_sweep keeps its start.
      - code_sweep at ff_hot and at the crossings
    * - R22
-     - In PRBS7 the first bit after an edge ends 2.3 to 3.8 % below the long-run Vod (eye_level
-       96.2 to 97.7 % over tt, ss_cold, ff_hot and the crossings). At each
-       crossing both top switches conduct and vsrc dips by about 160 mV. The source drains behind
-       the switches hold about 30 pF, which the source current must recharge through the load path
-       (about 2 ns), and the load is short of current meanwhile.
+     - In PRBS7 the first bit after an edge ended 2.3 to 3.8 % below the long-run Vod (eye_level
+       96.25 % at ff_hot in the CI run on e8dbd22, 96.2 to 97.7 % over the corners and the
+       crossings). At each crossing vsrc dips and vsnk rises by 150 to 190 mV. The sink's Miller
+       capacitor sat on vsnk, so every crossing kicked vg and drew charge out of the outputs'
+       common mode. While the loop restored the common mode, vsrc rose with it, and the 30 pF of
+       source drains behind switches in their linear region took that charge from the load's
+       current for a few nanoseconds.
      - misses the 1 % accuracy at 400 Mb/s
-     - Not mended yet. Cascoding the main source and the unit switches (a bias on their gates in
-       place of VSS) isolates most of that capacitance and gave 97.7 % at tt in a scratch run;
-       skewing the predriver gave 96.1 %, and n-wells at VDD gave nothing. The bench measures it as
-       eye_level_pct.
-     - eye_level (project stretch row, 99 %)
+     - The cause was found by holding one part ideal at a time in transmit runs at tt outside CI
+       (an ideal current source in place of the main source and array; the sink gate held by a large
+       capacitor): each alone removed most of the shortfall, and each of the first tries (a skewed
+       predriver, a cascode alone) stayed below 99 %. Three changes together: a selected switch's
+       gate sits at vcas from gate_bus (a diode of five W 1 L 1.5 lvt fingers at 50 uA, with 17 pF
+       to VDD) instead of VSS, so the unit switches and the main source's switch copies cascode the
+       drains and vsrc holds 9.7 pF apart from the bridge (an ac probe of the top level at tt,
+       outside CI); the sink's Miller capacitance comes from OUTP and OUTN (two 27 x 27 um MIM
+       capacitors) instead of vsnk; and vsnk carries 10 pF like vsrc, so that the charge the two
+       bridge tails move at a crossing cancels in the common mode.
+       eye_level now reads 99.30 % (tt), 99.14 % (ss_cold) and 99.33 % (ff_hot) in the CI run on
+       c6e60f0, and 98.12 % (ss_hot_low) and 98.18 % (ff_hot_low) at the two crossings at 1.62 V
+       and 85 C, where the switches work in their linear region (crossings record of c6e60f0; on
+       the pending list). The costs, from the CI run: transition 229 ps at worst (162 ps before; the
+       outputs carry the Miller capacitors), range_high 542.3 mV at ss_cold (547.4 mV; the cascode
+       takes headroom), supply current 2.10 mA at tt (2.02 mA), and the drift stretch row worse at
+       ff_hot (R19).
+     - eye_level (project stretch row, 99 %) in every CI run; transition; cmfb_phase_margin; the
+       planted fault returns both Miller capacitors to VSS
    * - R23
      - The benches' own measurements had no tests. In transmit a failed edge measure kept the value
        of the edge before it.

@@ -48,6 +48,13 @@ Bias copies rose
    The lower Vsd of the cascoded Iref diode raised the copies MC, MB and MN by 3 to 6 %, so their
    widths were trimmed to W 17, 34 and 68.
 
+Drift worse with the switch cascode
+   With the switches of R22 as cascodes, each unit's Vsd is set by vcas (the vcas diode's Vsg less
+   a switch's, 0.43 V at tt) and falls at -40 C, where the Iref diode's Vsd rises. The drift
+   stretch row went from -1.62 to -2.28 % at ff_hot, read at -40 C (CI runs on e8dbd22 and
+   c6e60f0). A vcas that follows vbp less a switch's Vsg would cancel it, but leaves the cascode no
+   headroom at 1.62 V. Not mended; the row stays on the pending list.
+
 Common-mode loop
 ----------------
 
@@ -68,6 +75,18 @@ smp too early
 Unequal bridge delays at ss_cold
    The rise and fall delays of Vod differed by about 130 ps, because the series PMOS of the input
    NOR (W 4) was weak. At W 8 the delays are 378 and 355 ps at tt.
+
+Bit ends short in PRBS7
+   The first bit after each edge ended 2.3 to 3.8 % below the long-run Vod at 400 Mb/s (eye_level
+   96.25 % at ff_hot in the CI run on e8dbd22). The sink's Miller capacitor hung on vsnk, which
+   jumps by about 190 mV at every crossing, so each crossing kicked vg and pulled charge out of the
+   outputs' common mode. While the loop brought the common mode back, vsrc rose with it, and the
+   30 pF of source drains behind switches in their linear region took their charge from the load's
+   current for a few nanoseconds. The first tries, a skewed predriver and a cascode alone, stayed
+   under 99 %. Three changes together meet it: the selected switches' gates sit at vcas (gate_bus)
+   so that they cascode the drains, the Miller capacitors come from OUTP and OUTN, and vsnk carries
+   10 pF like vsrc, so that the charge the two bridge tails move at a crossing cancels in the common
+   mode. Design review R22 gives the figures.
 
 Comparators
 -----------
@@ -177,6 +196,16 @@ Calibration start stalled at ff_hot
 
 Benches and CI
 --------------
+
+Cascode bias slowed the array sweep
+   With the switch gates at vcas, array_steps took twice as long per code (52.6 s against 23.6 s for
+   the first 16 codes at tt, in a copy of signoff's deck timed with ``rusage``) with the same count
+   of Newton iterations: vcas moved a little in every iteration, so device bypass stayed off for
+   every selected switch. The bench's code inverters now take vcas through an ideal unity buffer;
+   the code lines draw no DC current, so the level is the same, and the sweep is faster than before.
+   The rails bench (``make array-rails``) met the same: with its code lines tied to vcas its
+   operating point ran out of its 10 minutes at every corner, and through the same buffer it takes
+   about 2 minutes.
 
 CI over its time
    With the array in place, the first CI run with every bench working took 29.7 minutes on 8

@@ -18,7 +18,8 @@ How it is measured
 ``make array-rails`` runs the command bench ``array_rails`` (``scripts/array_rails.py``) through
 ``signoff sim`` at tt, ss_cold and ff_hot. It simulates the rc-extracted layout netlist of
 ``signoff/trim_array.toml`` (Magic's resistance extraction, 85,789 wire resistors) with every code
-line low, vbp from the reference mirror at 100 uA and vsrc held as in ``benches/array_steps.sp``.
+line low at vcas from gate_bus, as the driver holds it, vbp from the reference mirror at 100 uA and
+vsrc held as in ``benches/array_steps.sp``.
 It then reads the VDD node at the source of each of the 508 unit fingers, averages the four
 fingers of each unit, and compares each bit's mean with the mean of all other units. The bit is
 found from the code line of the switch that each unit's drain reaches.
@@ -26,31 +27,35 @@ found from the code line of the switch that each unit's drain reaches.
 Results
 -------
 
-Run of commit fa85fcd (``make array-rails``), rc-extracted layout, all 127 units on:
+Run of the working tree on commit c6e60f0 with the bench's code lines at vcas through a unity
+buffer, the only change to what runs being that of ``scripts/array_rails.py`` committed with this
+record (``make array-rails``), rc-extracted layout, all 127 units on:
 
 ============  ==============  =============  ==============
 Figure        tt              ss_cold        ff_hot
 ============  ==============  =============  ==============
-Array current 5.637 mA        5.503 mA       5.743 mA
-Largest drop  1.284 mV        1.253 mV       1.308 mV
-Bit 0         -0.0068 mV      -0.0066 mV     -0.0069 mV
-Bit 1         -0.0017 mV      -0.0016 mV     -0.0017 mV
+Array current 5.583 mA        5.454 mA       5.684 mA
+Largest drop  1.272 mV        1.242 mV       1.295 mV
+Bit 0         -0.0067 mV      -0.0066 mV     -0.0069 mV
+Bit 1         -0.0016 mV      -0.0016 mV     -0.0017 mV
 Bit 2         -0.0007 mV      -0.0007 mV     -0.0008 mV
 Bit 3         +0.0000 mV      +0.0000 mV     +0.0001 mV
 Bit 4         -0.0007 mV      -0.0007 mV     -0.0007 mV
-Bit 5         +0.0010 mV      +0.0010 mV     +0.0011 mV
+Bit 5         +0.0010 mV      +0.0010 mV     +0.0010 mV
 Bit 6         -0.0001 mV      -0.0001 mV     -0.0001 mV
 ============  ==============  =============  ==============
 
 The bit rows give the mean VDD at that bit's sources less the mean at all other units. The worst is
-bit 0, the single unit beside the centre, at 6.9 uV, under a seventh of the 0.05 mV budget. Bit 6 on its
-checkerboard sees the same mean as the rest within 0.1 uV.
+bit 0, the single unit beside the centre, at 6.9 uV, under a seventh of the 0.05 mV budget. The
+run of commit fa85fcd, with the switch gates at VSS, gave bit means within 0.1 uV of these and
+about 1 % more array current. Bit 6 on its checkerboard sees the same mean as the rest within
+0.1 uV.
 
 The largest drop is from the VDD port to the farthest source. Most of it lies in the trunk between
 the port and the side bars, so it is common to all units. It does not enter the bit means, but it
 lowers every unit's current by about 2 % at full scale against the reference mirror, whose VDD is
-the port's. array_steps in the CI run of commit e4056a6 shows it as steps that fall from 0.448 % at
-code 1 to 0.440 % at code 127 at tt (0.438 % to 0.428 % at ss_cold, 0.450 % to 0.443 % at ff_hot).
+the port's. array_steps in the CI run of commit c6e60f0 shows it as steps that fall from 0.444 % at
+code 1 to 0.435 % at code 127 at tt (0.434 % to 0.424 % at ss_cold, 0.445 % to 0.438 % at ff_hot).
 In the chip the array's side bars can be fed from the supply grid directly, which removes most of
 the trunk.
 

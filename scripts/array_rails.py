@@ -166,7 +166,10 @@ def deck(netlist, header, vdd, vsrc, iref, nodes, guesses):
         f"vheld vsrc 0 {vsrc}",
         "xdut VDD vbp vsrc " + " ".join(f"code_b{bit}" for bit in range(BITS)) + " trim_array",
     ]
-    lines += [f"vcode{bit} code_b{bit} vcas 0" for bit in range(BITS)]
+    # Every code line low at vcas, as the driver's inverters hold it, through an ideal unity buffer
+    # so that the switch gates do not follow vcas through Newton's iterations (see array_steps)
+    lines += ["evcas vcas_buf 0 vcas 0 1"]
+    lines += [f"vcode{bit} code_b{bit} vcas_buf 0" for bit in range(BITS)]
     lines += [".control", "set numdgt = 12", "op", "print i(vheld)"]
     lines += [f"print v(xdut.{node})" for node in sorted(nodes)]
     lines += [".endc", ".end", ""]

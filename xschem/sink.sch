@@ -17,7 +17,7 @@ C {lab_pin.sym} 240 -420 0 0 {name=l10 sig_type=std_logic lab=OUTN}
 N 240 -420 240 -390 {lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -360 0 0 {name=CMN model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 T {27 x 27 each: about 3 pF in all for pole splitting. The loop
-crosses unity near gm / (CMP + CMN), 1.6 to 4.8 MHz. Taken from
+crosses unity near gm / (CMP + CMN), 1.8 to 3.5 MHz. Taken from
 the outputs, not from vsnk: vsnk jumps by about 190 mV at every
 crossing, which kicked vg and left the sink current low for
 nanoseconds; the outputs' common mode hardly moves} -450 -420 0 0 0.2 0.2 {}

@@ -13,8 +13,9 @@ the reference subtracted on one comparator input.
             VDD
              |
   IREF ->[ref_mirror]--vcp-->[gate_bus]--vbp--+-----------------+
-             |                               |                 |
-          biases                       [main_source]      [trim_array] <-- code_b[6:0] -- inverters <-- code[6:0]
+             |                  |            |                 |
+          biases                +-- vcas --[main_source]      [trim_array] <-- code_b[6:0] -- inverters <-- code[6:0]
+                                +-- vcas (low level of the code lines) --------------------------^
                             +------ vsrc -----+                                          |
                                     |                                                    |
    DATA --[predriver]--gates--[hbridge]--- OUTP ---+--- RL 50 ohm, 2 pF per pin          |
@@ -29,7 +30,7 @@ the reference subtracted on one comparator input.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit e8dbd22 (2026-12-24), that is
+Every figure below comes from `.ci/run` on a clean clone of commit c6e60f0 (2026-12-24), that is
 from one `signoff run signoff/abbcal.toml` and one `signoff run signoff/trim_array.toml`. No figure
 comes from the model, which is not written yet.
 
@@ -42,34 +43,34 @@ schematics only. The worst value over tt, ss_cold and ff_hot is given.
 
 | Row | Limit | Worst | Where | Array |
 |---|---|---|---|---|
-| Calibrated Vod, typical, whole loop (cal_vod_typ) | 495 to 505 mV | 496.95 mV | tt, code 0 start, code 60 after 68 clocks | extracted |
-| Calibrated Vod from code 0, Iref -10 %, 48 ohm (cal_vod_up) | 495 to 505 mV | 497.14 mV | ss_cold | extracted |
-| Calibrated Vod from code 127, Iref +10 %, 53 ohm (cal_vod_down) | 495 to 505 mV | 502.95 mV | tt | extracted |
-| Settling from code 0 (settle_up) | 140 clocks | 108 | ss_cold | extracted |
-| Settling from code 127 (settle_down) | 140 clocks | 109 | ff_hot | extracted |
-| Vod at code 0, Iref +10 %, 53 ohm (range_low) | 500 mV at most | 433.5 mV | ff_hot | extracted |
-| Vod at code 127, Iref -10 %, 48 ohm (range_high) | 500 mV at least | 547.4 mV | ss_cold | extracted |
-| Smallest step (step_min) | 0.32 % at least | 0.421 % | ss_cold | extracted |
-| Largest step (step_max) | 0.55 % at most | 0.455 % | tt | extracted |
-| Steps with mismatch, 10 samples (step_min_mismatch, step_max_mismatch) | 0.32 to 0.55 % | 0.412 to 0.460 % | tt | extracted |
+| Calibrated Vod, typical, whole loop (cal_vod_typ) | 495 to 505 mV | 498.76 mV | tt, code 0 start, code 63 after 71 clocks | extracted |
+| Calibrated Vod from code 0, Iref -10 %, 48 ohm (cal_vod_up) | 495 to 505 mV | 497.90 mV | ff_hot | extracted |
+| Calibrated Vod from code 127, Iref +10 %, 53 ohm (cal_vod_down) | 495 to 505 mV | 501.81 mV | ss_cold | extracted |
+| Settling from code 0 (settle_up) | 140 clocks | 111 | ss_cold | extracted |
+| Settling from code 127 (settle_down) | 140 clocks | 107 | ff_hot | extracted |
+| Vod at code 0, Iref +10 %, 53 ohm (range_low) | 500 mV at most | 428.9 mV | ff_hot | extracted |
+| Vod at code 127, Iref -10 %, 48 ohm (range_high) | 500 mV at least | 542.3 mV | ss_cold | extracted |
+| Smallest step (step_min) | 0.32 % at least | 0.416 % | ss_cold | extracted |
+| Largest step (step_max) | 0.55 % at most | 0.446 % | ff_hot | extracted |
+| Steps with mismatch, 10 samples (step_min_mismatch, step_max_mismatch) | 0.32 to 0.55 % | 0.425 to 0.475 % | tt | extracted |
 | Comparator residual offset, mean and 3 sigma of 30 samples (offset_upper, offset_lower) | 1.5 mV | -0.51 and -0.54 mV | ss_cold | none |
-| Output transition 20 to 80 %, PRBS7 (transition) | 500 ps | 162 ps | ss_cold | extracted |
-| Supply current apart from the load, PRBS7 (supply_current) | 3 mA | 2.02 mA | tt | extracted |
-| Common-mode loop phase margin (cmfb_phase_margin) | 45 degrees | 86.7 degrees | ss_cold | extracted |
+| Output transition 20 to 80 %, PRBS7 (transition) | 500 ps | 229 ps | ff_hot | extracted |
+| Supply current apart from the load, PRBS7 (supply_current) | 3 mA | 2.10 mA | tt | extracted |
+| Common-mode loop phase margin (cmfb_phase_margin) | 45 degrees | 87.96 degrees | ff_hot | extracted |
 | Comparator phase-I buffer phase margin (comp_phase_margin) | 45 degrees | 73.5 degrees | ff_hot | none |
-| Drift over -40 to 85 C without recalibration (drift, stretch) | 1.5 % | -1.62 % (missed) | ff_hot, read at -40 C | extracted |
-| Least bit-end Vod in PRBS7 as a share of the long-run Vod (eye_level, project stretch row) | 99 % at least | 96.25 % (missed) | ff_hot | extracted |
+| Drift over -40 to 85 C without recalibration (drift, stretch) | 1.5 % | -2.28 % (missed) | ff_hot, read at -40 C | extracted |
+| Least bit-end Vod in PRBS7 as a share of the long-run Vod (eye_level, project stretch row) | 99 % at least | 99.14 % | ss_cold | extracted |
 
 The trim array alone (`signoff/trim_array.toml`, the layout extracted with resistance and
 capacitance): DRC clean in Magic and KLayout (signoff runs no antenna rules, and density rules
 only on cells marked for them, which the array is not), LVS match, and every one of the 127 steps within
-0.32 to 0.55 % at each corner (array_step: 0.4396 to 0.4481 % at tt, 0.4282 to 0.4385 % at ss_cold,
-0.4426 to 0.4497 % at ff_hot). Both planted faults are caught: the sink's Miller capacitor returned
+0.32 to 0.55 % at each corner (array_step: 0.4355 to 0.4437 % at tt, 0.4245 to 0.4345 % at ss_cold,
+0.4381 to 0.4449 % at ff_hot). Both planted faults are caught: the sink's Miller capacitors returned
 to VSS (cmfb_phase_margin) and a bit-5 unit's switch left off the vsrc rail (lvs).
 
 The model rows, the logic bench and flow rows and the stretch yield row are not measured yet. They
 stand in `signoff/pending` with the parts that are not built (the model, the logic bench and flow,
-and two planted faults), beside the two missed stretch rows. A stretch row gates nothing. The drift
+and two planted faults), beside the missed drift stretch row. A stretch row gates nothing. The drift
 bench finds the code by a static search at the corner's own temperature, without the comparators,
 and reads Vod at both ends of the temperature range.
 
@@ -102,9 +103,9 @@ xschem, ngspice with d_cosim, Icarus Verilog, Magic and KLayout and the SKY130 P
 `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the parts on
 the pending list are open, the verdict is SIGNOFF OPEN. `.ci/run` builds everything from source,
 runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
-On 8 cores the whole CI run of the same clone took 19.0 minutes with both configurations
-running at once, and the longest bench run (calibrate from code 127 at tt, Iref 110 uA, 53 ohm)
-7.4 minutes.
+On 8 cores the whole CI run of the same clone took 13.8 minutes with both configurations
+running at once, and the longest bench run (calibrate from code 127 at ff_hot, Iref 110 uA,
+53 ohm) 5.3 minutes.
 
 ## Ports
 
@@ -137,35 +138,42 @@ one step per CLK from the pair that smp sampled 250 ns into the previous phase I
 | 1 | 0 | impossible | hold the code |
 
 After 160 clocks without reaching the window the controller raises fail and releases the bridge.
-From code 0 at nominal conditions the calibration at tt stops at code 60 after 68 clocks.
+From code 0 at nominal conditions the calibration at tt stops at code 63 after 71 clocks.
 
 ## Design notes
 
 The step_residue and comp_timing figures in these notes come from `signoff sim` runs of those
-benches at tt, ss_cold and ff_hot on commit c5267b6, with the extracted array in place, and the
-unity-gain and eye figures from the CI run above. The sizes are design values. The vsrc dip, the
-30 pF and the 2 ns of the eye paragraph come from scratch transmit runs at tt outside CI, which
-are not committed as records (review finding R22).
+benches at tt, ss_cold and ff_hot on commit c6e60f0, with the extracted array in place, and the
+unity-gain and eye figures from the CI run above. The sizes are design values. The capacitance on
+vsrc comes from an ac probe of the top level at tt, and the vcas levels and the units' Vsd from
+operating points of signoff's decks at tt, ss_cold and ff_hot, all read outside CI and not
+committed as records (review finding R22).
 
 The source is a pfet_01v8_lvt main source of 162 unit equivalents (7.2 mA at tt) and 127 trim units
-of 44.4 uA, each a separate W 160 L 4 device with its own series switch. The Iref diode, the main
+of 44.4 uA, each a separate W 160 L 4 device with its own series switch. A selected unit's switch
+has its gate at vcas, not VSS, so it works as a cascode on the unit's drain; the main source's
+switch copies share that gate. The Iref diode, the main
 source and the units are all built from one finger (W 40, L 4), so they share a model bin. The kit's
-lvt PMOS mismatch needed 640 um2 per unit for 0.5 % sigma. The main source leaves about 25 codes of
-margin at both ends of the range at the worst crossings.
+lvt PMOS mismatch needed 640 um2 per unit for 0.5 % sigma. The main source leaves about 27 codes of
+margin at the bottom of the range and 22 at the top at the worst crossings.
 
 The source gates hang on a bus driven by a diode at six times Iref (gate_bus), fed from the
 reference mirror through a cascoded copy of Iref and a cascoded 1:6 NMOS mirror. Each code step
-moves one unit's channel charge into that node, and the faster bus leaves at most 0.093 mV of Vod
-error at smp (step_residue), where the first cut left 0.2 to 0.7 mV.
+moves one unit's channel charge into that node, and the faster bus leaves at most 0.068 mV of Vod
+error at smp (step_residue), where the first cut left 0.2 to 0.7 mV. The same cell makes vcas, the
+low level of the code lines, with a diode of five W 1 L 1.5 lvt fingers at 50 uA and about 17 pF
+of gate capacitance to VDD: 1.16 V below VDD at tt, 1.26 V at ss_cold and 1.06 V at ff_hot. At tt
+that leaves each unit 0.43 V of Vsd.
 
-The common-mode loop uses a weak-inversion nfet_01v8_lvt pair and pole splitting at the sink
-(2.9 pF), and crosses unity at 2.2 to 4.1 MHz in the CI run. The comparators are two-stage
+The common-mode loop uses a weak-inversion nfet_01v8_lvt pair and pole splitting from the outputs
+to the sink gate (two 27 x 27 um MIM capacitors, about 3 pF in all), and crosses unity at 2.2 to
+2.9 MHz in the CI run. The comparators are two-stage
 PMOS-input amplifiers auto-zeroed in phase I with C3 switched in as a Miller capacitor with a
 nulling resistor. A 160 kohm
 resistor across the first-stage outputs speeds its recovery, and the first buffer inverter is
 auto-zeroed too. At the CLK fall the bottom plates move break before make: the plates float, a
 share phase joins them, and then they close onto their phase-II sources, so the move kicks Vod by
-0.51 mV at most and by 0.0005 mV at most at smp (comp_timing).
+0.60 mV at most and by 0.0006 mV at most at smp (comp_timing).
 
 The trim array is drawn by `layout/trim_array.tcl` as a common-centroid grid of 16 by 8 with a
 dummy ring, a met4 and met5 VDD mesh and a shielded vbp bus. The whole-IP benches simulate it
@@ -174,11 +182,17 @@ extracted with capacitance, with the parallel fingers merged by `scripts/merge_f
 
 ![Trim array layout](doc/trim_array_layout.png)
 
-In PRBS7 at 400 Mb/s the first bit after an edge still ends 2.4 to 3.8 % below the long-run Vod
-(eye_level in the CI run, a project stretch row at 99 %). At each crossing both top switches conduct, vsrc dips
-by about 160 mV, and the roughly 30 pF of source drains behind the switches must be recharged from
-the source current, which the load misses for about 2 ns. This is not mended yet, see the review
-table.
+In PRBS7 at 400 Mb/s the least bit end lies 99.14 to 99.33 % of the long-run Vod over the three
+corners (eye_level in the CI run, a project stretch row at 99 %). At each crossing vsrc dips and
+vsnk rises. Three choices keep that from reaching the load: the switch cascode hides the source
+drains behind the switches, leaving 9.7 pF on vsrc apart from the bridge; the sink's
+Miller capacitors hang on the outputs, whose common mode hardly moves, instead of on vsnk, so the
+crossing no longer kicks the sink gate; and 10 pF on vsnk matches vsrc, so that the charge the two
+tails move cancels in the common mode (review finding R22). The price is a slower edge (229 ps at
+worst, within the 500 ps row) and 5 mV less at the top of the range at ss_cold. At the two
+crossings at 1.62 V and 85 C the row still misses (98.12 and 98.18 %, `doc/crossings.rst`): there
+vsrc stands too close to VDD for the switches to work as cascodes, and the case stays on the
+pending list.
 
 The review of the plan and its fixes are in `doc/design_review.rst`, the failures met while the
 design was built in `doc/failures.rst`, the rails of the drawn array in `doc/trim_array_rails.rst`,
