@@ -37,14 +37,15 @@ xtrim VDD vbp vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_
 * twice as long.
 evcas vcas_buf 0 vcas 0 1
 
-* Code bits through the top level's inverters, low at vcas as in the driver, from one swept count. The bench's bit sources are
-* ideal, because the inverters stand between them and the array.
+* Code bits through the top level's inverters, low at vcas as in the driver, from one swept count.
+* The bench's bit sources are ideal, because the inverters stand between them and the array.
 vcount count 0 0
 
 * Starting guesses for the bias nodes, from the operating point of the rc-extracted array (read
 * from signoff's decks at tt, ss_cold and ff_hot; the supply picks the corner as for vsrc_held). Without
 * them the first operating point of the rc-extracted array falls back to gmin stepping, which takes
-* minutes. They only shorten the first Newton iterations and set no value.
+* minutes. They only shorten the first Newton iterations and set no value. vcas was read with the
+* array left out, which draws no current from it.
 .param slow={vdd < 1.71 ? 1 : 0} fast={vdd > 1.89 ? 1 : 0}
 .nodeset v(IREF)={slow ? 0.761 : (fast ? 1.449 : 1.109)} v(vcp)={slow ? 0.608 : (fast ? 1.213 : 0.913)}
 + v(vbp)={slow ? 0.770 : (fast ? 1.455 : 1.116)} v(xgate.m1)={slow ? 1.440 : (fast ? 1.711 : 1.573)}

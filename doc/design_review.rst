@@ -183,7 +183,7 @@ from R24 on were found while this round was built.
        -1.00 % at tt, +0.44 % at ss_cold and -1.60 % at ff_hot, which still misses.
        With the cascode of R22 the units' Vsd is the vcas diode's Vsg less a switch's (0.43 V at
        tt), which falls at -40 C where the Iref diode's rises. The worst drift now reads -0.92 % at
-       tt, -0.42 % at ss_cold and -2.28 % at ff_hot, read at -40 C (CI run on c6e60f0). Making the
+       tt, -0.42 % at ss_cold and -2.28 % at ff_hot, read at -40 C (CI run on c6e60f0, schematic with the capacitance-extracted array). Making the
        units' Vsd follow the Iref diode's would take a vcas that tracks vbp less a switch's Vsg,
        which leaves the cascode no headroom at 1.62 V. Not mended.
      - drift (stretch)
@@ -223,7 +223,7 @@ from R24 on were found while this round was built.
        capacitors) instead of vsnk; and vsnk carries 10 pF like vsrc, so that the charge the two
        bridge tails move at a crossing cancels in the common mode.
        eye_level now reads 99.30 % (tt), 99.14 % (ss_cold) and 99.33 % (ff_hot) in the CI run on
-       c6e60f0, and 98.12 % (ss_hot_low) and 98.18 % (ff_hot_low) at the two crossings at 1.62 V
+       c6e60f0 (schematic with the capacitance-extracted array, as every figure of this row), and 98.12 % (ss_hot_low) and 98.18 % (ff_hot_low) at the two crossings at 1.62 V
        and 85 C, where the switches work in their linear region (crossings record of c6e60f0; on
        the pending list). The costs, from the CI run: transition 229 ps at worst (162 ps before; the
        outputs carry the Miller capacitors), range_high 542.3 mV at ss_cold (547.4 mV; the cascode

@@ -52,8 +52,9 @@ Drift worse with the switch cascode
    With the switches of R22 as cascodes, each unit's Vsd is set by vcas (the vcas diode's Vsg less
    a switch's, 0.43 V at tt) and falls at -40 C, where the Iref diode's Vsd rises. The drift
    stretch row went from -1.62 to -2.28 % at ff_hot, read at -40 C (CI runs on e8dbd22 and
-   c6e60f0). A vcas that follows vbp less a switch's Vsg would cancel it, but leaves the cascode no
-   headroom at 1.62 V. Not mended; the row stays on the pending list.
+   c6e60f0, schematic with the capacitance-extracted array). A vcas that follows vbp less a
+   switch's Vsg would cancel it, but leaves the cascode no headroom at 1.62 V. Not mended; the row
+   stays on the pending list.
 
 Common-mode loop
 ----------------
