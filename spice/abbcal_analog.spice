@@ -13,6 +13,9 @@ xtrim VDD vbp vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_
 
 * Code lines. Bit k switches 2^k unit gates, so the drive grows with the bit. A selected
 * bit's gates sit at vcas, not VSS, so its switches cascode the unit drains (design review R22).
+* These seven inverters are placed in the analog area with their own vcas rail and substrate
+* taps, never in a standard-cell row, whose tap cells would tie VGND (vcas) to VNB (the
+* substrate at VSS) and take the cascode gate from every selected switch (design review R29).
 xcode0 code0 vcas VSS VDD VDD code_b0 sky130_fd_sc_hd__inv_1
 xcode1 code1 vcas VSS VDD VDD code_b1 sky130_fd_sc_hd__inv_1
 xcode2 code2 vcas VSS VDD VDD code_b2 sky130_fd_sc_hd__inv_1
