@@ -91,13 +91,24 @@ meas tran vod_smp find vod at=$&t_smp
 meas tran vod_max max vod from=$&t_fall to=$&t_smp
 meas tran vod_min min vod from=$&t_fall to=$&t_smp
 let vod_error_mv = 1000*(vod_smp - vod_before)
+let kick_left_mv = abs(vod_error_mv)
 let kick_up = vod_max - vod_before
 let kick_down = vod_before - vod_min
 let kick_mv = 500*(kick_up + kick_down + abs(kick_up - kick_down))
 let smp_delay_ns = 1e9*(t_smp - t_fall)
 
+* Common mode at the same two instants. The comparator takes OUTP at the
+* end of phase I and OUTN at smp, so a common-mode rise between them reads
+* as that much less Vod.
+let cm = (v(outp) + v(outn))/2
+meas tran cm_before find cm at=$&t_before
+meas tran cm_smp find cm at=$&t_smp
+let cm_move_mv = 1000*(cm_smp - cm_before)
+let cm_move_abs_mv = abs(cm_move_mv)
+
 print gap_fall_ns gap_rise_ns share_lead_ns share_lag_ns share_rise_v
-print vod_error_mv kick_mv smp_delay_ns
+print vod_error_mv kick_left_mv kick_mv smp_delay_ns
+print cm_move_mv cm_move_abs_mv
 .endc
 
 .end

@@ -42,7 +42,8 @@ xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
 xref vdd 0 vbp vcp vbias ib_cmfb ibn_cmp_hi ibn_cmp_lo ibn_phase ref_mirror
 xgate vdd 0 vbp vcp vbus vcas gate_bus
 xmain vdd 0 vbus vcas vsrc main_source
-xtrim vdd vbus vsrc code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
+xtrim vdd vbus vsrc_trim code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 trim_array
+vtrim vsrc_trim vsrc 0
 xpre vdd 0 data hold gate_pp gate_pn gate_np gate_nn predriver
 xbridge vsrc vsnk outp outn gate_pp gate_pn gate_np gate_nn 0 hbridge
 xsense outp outn vmid 0 sense_res
@@ -93,6 +94,29 @@ option temp=85
 op
 let vod_error_pct = 100 * (v(outp) - v(outn) - 0.5) / 0.5
 print vod_error_pct
+
+* Array current at code 0, every switch off, so all of it is leakage. reset
+* also puts the temperature back to the corner's own.
+alterparam code = 0
+reset
+op
+let leak_code0_ua = 1e6 * i(vtrim)
+print leak_code0_ua
+option temp=-40
+op
+let leak_code0_cold_ua = 1e6 * i(vtrim)
+print leak_code0_cold_ua
+option temp=85
+op
+let leak_code0_hot_ua = 1e6 * i(vtrim)
+print leak_code0_hot_ua
+
+* every switch on, for the mean unit current at the corner
+alterparam code = 127
+reset
+op
+let array_code127_ua = 1e6 * i(vtrim)
+print array_code127_ua
 .endc
 
 .end

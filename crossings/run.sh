@@ -34,8 +34,9 @@ run steps_mismatch_iref90_48ohm code_sweep --corner tt --at iref=90u --at rload=
 # One whole-loop calibration at the worst crossing, from the far end code
 run calibrate_ss_hot_low calibrate --corner ss_hot_low --at iref=110u --at rload=53 --at start_code=127
 
-# The model against the transistors at the low supply of the fast hot corner, where the supply
-# slopes of the main source and the bits differ most (design review R35)
-run model_agreement_ff_hot_low model_agreement --corner ff_hot_low
+# The model from the block runs at ff_hot's own 1.98 V, scaled by its supply slopes to 1.62 V,
+# against the transistors at 1.62 V, where the slopes of the main source and the bits differ
+# most (design review R35)
+run model_agreement_ff_hot_low model_agreement --corner ff_hot_low --at block_vdd=1.98
 
 python3 crossings/record.py "$out" >doc/crossings.rst

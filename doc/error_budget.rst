@@ -7,7 +7,9 @@ range covers every untrimmed Vod the specification's ranges allow, and how far f
 can stop. Every figure below is from the schematic netlists with the drawn trim array extracted in
 place (with its wiring capacitance), unless a line says otherwise, and names the run that made it.
 "The full run" is ``signoff run signoff/abbcal.toml`` as ``.ci/run`` ran it on a clean clone of
-commit c6e60f0; "the crossings record" is ``make crossings`` on the same commit.
+commit c6e60f0; "the crossings record" is ``make crossings`` on the same commit. "The guard runs"
+are ``signoff sim`` of the step_residue, comp_timing, comp_decision and drift benches at tt, ss_cold
+and ff_hot on the working tree of commit cc623a5, with those benches as they now stand.
 
 Untrimmed spread
 ----------------
@@ -44,6 +46,13 @@ Vod there. Vod moves almost linearly with the code, so the shares hold over the 
      - 0.7 to 1.7 % span
      - The drift bench in the full run holds the code found at the corner's own temperature and
        reads Vod at both ends: spans of 1.23 % (tt), 0.73 % (ss_cold) and 1.74 % (ff_hot).
+   * - Off-switch leakage, part of the temperature span
+     - 0 to 0.4 %
+     - The lvt unit switches (W 6, L 0.35) leak when off. The drift bench in the guard runs reads
+       the array's current at code 0, every switch off: 83.28 uA at ff_hot (0.66 uA a switch, 1.85
+       times the mean unit current of 45.1 uA), 0.35 uA at tt and 0.0001 uA at ss_cold. The same
+       bench at -40 C reads 0.056 uA (ff), 0.0011 uA (tt) and 0.0001 uA (ss), and at 85 C 83.28,
+       9.78 and 0.80 uA. Near code 63 half of the switches are off, about 42 uA at ff_hot.
    * - Mismatch, 3 sigma
      - 0.7 %
      - The 10 mismatch samples of code_sweep at tt in the full run: code 0 between 358.12 and
@@ -89,18 +98,44 @@ both offsets, so the loop cannot jump over it.
      - 0.068 mV
      - step_residue through ``signoff sim`` on commit c6e60f0 at tt, ss_cold and ff_hot, at
        nominal Iref and load and at each pair of 90 or 110 uA with 48 or 53 ohm: 0.024 to
-       0.068 mV, largest at ff_hot with 90 uA and 53 ohm
+       0.068 mV, largest at ff_hot with 90 uA and 53 ohm. The guard runs read 0.053 (tt), 0.025
+       (ss_cold) and 0.047 mV (ff_hot) at nominal Iref and load, and the residue_at_smp row
+       holds it under 0.2 mV in every CI run.
    * - Bottom-plate kick left at smp
      - 0.0006 mV
      - comp_timing through ``signoff sim`` on commit c6e60f0 at tt, ss_cold and ff_hot (peak kick
-       0.17 to 0.60 mV, gone by smp)
+       0.17 to 0.60 mV, gone by smp). The guard runs read 0.0001, 0.0006 and 0.0004 mV, and the
+       kick_at_smp row holds it under 0.1 mV.
+   * - Common-mode move between the two samples
+     - 0.0004 mV
+     - The comparator takes OUTP at the end of phase I and OUTN at smp, so a common-mode rise
+       between those instants reads as that much less Vod. comp_timing in the guard runs reads the
+       move of (OUTP + OUTN)/2 from 5 ns before the CLK fall to smp on the whole driver:
+       -0.0001 (tt), +0.0004 (ss_cold) and +0.0001 mV (ff_hot), at the 0.0001 mV resolution of
+       its reads.
+   * - Comparator noise, 3 sigma
+     - 1.43 mV
+     - An estimate from ``.noise`` (the Comparator noise record, which names the commit of its
+       ``make noise`` run): the noise that the end of phase I leaves on C4 against C1 and C2, and
+       the open-loop noise over the first stage's noise bandwidth, in root sum and referred to Vod.
+       It reads 1.19 (tt), 0.95 (ss_cold) and 1.43 mV (ff_hot), and errs high, because both parts
+       still count the flicker noise that the auto-zero removes. The offset rows leave it out,
+       because transient devices are silent.
 
-The terms add linearly, so the calibrated Vod lies within 496.39 to 503.61 mV, 0.72 % either side
-of 500 mV, against the 1 % of the specification. The whole-loop runs gave 497.90 to 501.81 mV over
-the three corners (calibrate in the full run).
+Without the noise the terms add linearly to 3.61 mV, so the calibrated Vod lies within 496.39 to
+503.61 mV, 0.72 % either side of 500 mV, against the 1 % of the specification. The whole-loop runs
+gave 497.90 to 501.81 mV over the three corners (calibrate in the full run), and they are noiseless
+too. Added linearly, the noise takes the sum to 5.04 mV, just over 1 %. Noise and mismatch are
+independent, though, so we add the 3 sigma noise and the 3 sigma mismatch part of the offset
+(0.45 mV, the offset less its 0.09 mV systematic part) in root sum, 1.50 mV, and the rest linearly.
+That gives 4.66 mV (0.93 %), with each term taken at its own worst corner. The noise estimate is the
+largest term after the window itself, so a lower-noise comparator is the place to win margin.
 
 Two effects are outside this budget. The calibrated Vod drifts with temperature when the lane is
-not recalibrated (the drift stretch row, -2.28 % at ff_hot read at -40 C, open). In PRBS7 at
-400 Mb/s the least bit end lies 99.14 to 99.33 % of the long-run Vod at the three corners (the
-eye_level stretch row in the full run, review finding R22), but 98.12 and 98.18 % at the two
-crossings at 1.62 V and 85 C (crossings record), which stay open.
+not recalibrated (the drift stretch row, -2.28 % at ff_hot read at -40 C, open). Off-switch leakage
+is about a quarter of that span at ff_hot. The code found at 85 C (58) leaves 69 of the 127
+switches off, which leak about 45 uA (the code-0 reading scaled, 0.45 % of the current), and that
+current has gone by -40 C, against a span of 1.74 %. In PRBS7 at 400 Mb/s the least bit end lies
+99.14 to 99.33 % of the long-run Vod at the three corners (the eye_level stretch row in the full
+run, review finding R22), but 98.12 and 98.18 % at the two crossings at 1.62 V and 85 C (crossings
+record), which stay open.

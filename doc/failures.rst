@@ -195,6 +195,39 @@ Calibration start stalled at ff_hot
    both ff_hot calibrate runs gave no value. DATA now starts at 8 us, after the supply ramp, as
    the datasheet asks of a user (no input above VDD).
 
+Model and logic benches
+-----------------------
+
+Icarus refused the first model
+   Icarus 13 rejected a function with an inout or output argument, an associative array keyed by
+   strings, and a case statement on strings (the case compiled but compared nothing, so every mode
+   of the first testbench fell through). The parameter reader now keeps the names it has read in
+   a queue, the walk of the logic testbench is a task, and the modes and parameter names are if
+   chains.
+
+A draw ended before it started
+   In the first yield run, draw 1 ended with done after one clock at the code where the nominal
+   draw had stopped. done from the calibration before stays high until the new wake edge has
+   passed the synchroniser, and the testbench counted from the wake edge straight to done. The
+   testbench now waits for hold before it looks for done or fail, as the calibrate bench does.
+
+Load of the start code read as a jump
+   The logic testbench's step monitor flagged every wake as a move of many codes in one clock,
+   because the code is loaded on the same edge that raises hold. The monitor now compares only
+   clocks on which hold was already high at the clock before.
+
+Mismatch seeds had no effect
+   The first model_yield run at ss_cold gave the same offsets at all twelve comparator seeds and
+   the same unit currents at both unit seeds, and the bench stopped on its own check of the draw.
+   ngspice keeps the first ``.option seed`` it reads (it warns of the second), and signoff's
+   header sets seed 1 ahead of the deck's own lines. The block runs with mismatch now include a
+   copy of the corner's header with ``MC_MM_SWITCH`` at 1 and their own seed, and the check stays.
+
+Driver transient stopped at its last point
+   At ff_hot the model's driver transient stopped with 'timestep too small' on a code source at
+   33 us, its last time point, 1 us after the test charge; the same deck ran at tt. The run now
+   ends at 34 us and reads nothing after 33 us.
+
 Benches and CI
 --------------
 

@@ -31,10 +31,10 @@ def compile_model(folder):
     return image
 
 
-def model_run(image, params, case):
+def model_run(image, params, case, vdd):
     result = subprocess.run(
         ["vvp", "-n", str(image), f"+params={params}", "+mode=calibrate", f"+start={case['start']}",
-         f"+iref={case['iref']}", f"+rload={case['rload']}"],
+         f"+iref={case['iref']}", f"+rload={case['rload']}", f"+vdd={vdd}"],
         capture_output=True, text=True, check=True)
     run = figures.parse_run(result.stdout, ["code_final", "vod_mv", "settle_clocks", "done"])
     if run["done"] != 1:
@@ -89,6 +89,8 @@ def transistor_run(at, name, case, start):
 
 
 def main():
+    # The block runs take the corner's supply, or block_vdd where a crossing checks the model's
+    # supply slopes: blocks at the corner's own supply, model and transistors at the crossing's.
     at = blocks.corner()
     folder = at["folder"]
     workers = int(os.environ.get("MODEL_WORKERS", "3"))
@@ -96,10 +98,10 @@ def main():
     logs = blocks.run_all(folder, blocks.parameter_decks(at), workers)
     values = blocks.parameters(at, logs, folder)
     params = folder / "model_params.txt"
-    blocks.write_parameters(params, values, f"block runs at {at['name']}")
+    blocks.write_parameters(params, values, f"block runs at {at['name']}, {at['block_vdd']} V")
 
     image = compile_model(folder)
-    model = {name: model_run(image, params, case) for name, case in CASES.items()}
+    model = {name: model_run(image, params, case, at["vdd"]) for name, case in CASES.items()}
 
     starts = {name: int(model[name]["code_final"]) + SHORT * case["side"] for name, case in CASES.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:

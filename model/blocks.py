@@ -41,6 +41,7 @@ def corner():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "block_vdd": float(os.environ.get("SIGNOFF_BLOCK_VDD") or os.environ["SIGNOFF_VDD"]),
         "name": os.environ["SIGNOFF_CORNER"],
         "cells": Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
     }
@@ -51,23 +52,26 @@ def second_supply(vdd):
     return 1.98 if vdd < 1.71 else 1.62
 
 
-def mismatch_header(at, seed):
-    """signoff's header for the corner with device mismatch on and our own seed. ngspice keeps the
-    first seed option it reads, so a second one after the header would change nothing."""
+def block_header(at, seed=None):
+    """signoff's header for the corner, with the blocks' own supply and, given a seed, device
+    mismatch on with that seed. ngspice keeps the first seed option it reads, so a second one after
+    the header would change nothing."""
     text = Path(at["header"]).read_text()
-    for pattern in (r"^\.param MC_MM_SWITCH=0$", r"^\.option seed=\d+"):
+    changes = [(r"^\.param vdd=\S+$", f".param vdd={at['block_vdd']}")]
+    if seed is not None:
+        changes += [(r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1"), (r"^\.option seed=\d+", f".option seed={seed}")]
+    for pattern, line in changes:
         if len(re.findall(pattern, text, flags=re.MULTILINE)) != 1:
             raise BlockError(f"signoff's header has changed: no single '{pattern}'")
-    text = re.sub(r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", text, flags=re.MULTILINE)
-    text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.MULTILINE)
-    path = at["folder"] / f"header_seed{seed}.spice"
+        text = re.sub(pattern, line, text, flags=re.MULTILINE)
+    path = at["folder"] / f"header_blocks{'' if seed is None else f'_seed{seed}'}.spice"
     path.write_text(text)
     return path
 
 
 def head(title, at, seed=None):
     """Title, models, corner and cells; a seed turns device mismatch on."""
-    header = at["header"] if seed is None else mismatch_header(at, seed)
+    header = at["header"] if seed is None and at["block_vdd"] == at["vdd"] else block_header(at, seed)
     lines = [title, f".include {header}", f".include {at['netlist']}", f".include {at['cells']}",
              f".include {ROOT / 'model/driver_block.spice'}"]
     return "\n".join(lines) + "\n"
@@ -297,7 +301,7 @@ def bit_currents(currents):
 
 def parameters(at, logs, folder):
     """The model's parameters from the logs of the block runs."""
-    supply = second_supply(at["vdd"])
+    supply = second_supply(at["block_vdd"])
     main_48, bits_48 = bit_currents(parse_currents(logs["driver_48"]))
     main_53, bits_53 = bit_currents(parse_currents(logs["driver_53"]))
     main_far, bits_far = bit_currents(parse_currents(logs["driver_supply"]))
@@ -305,10 +309,10 @@ def parameters(at, logs, folder):
 
     def slope(far, at_48, at_53):
         at_50 = at_48 + (at_53 - at_48) * (50 - 48) / (53 - 48)
-        return (far / at_50 - 1) / (supply - at["vdd"])
+        return (far / at_50 - 1) / (supply - at["block_vdd"])
 
     values = {
-        "vdd_corner": at["vdd"],
+        "vdd_corner": at["block_vdd"],
         "i_main_48": main_48,
         "i_main_53": main_53,
         "s_main": slope(main_far, main_48, main_53),
@@ -330,7 +334,7 @@ def parameter_decks(at):
     return {
         "driver_48": driver_dc_deck(at, 48, "{vdd}"),
         "driver_53": driver_dc_deck(at, 53, "{vdd}"),
-        "driver_supply": driver_dc_deck(at, 50, second_supply(at["vdd"])),
+        "driver_supply": driver_dc_deck(at, 50, second_supply(at["block_vdd"])),
         "sense": sense_deck(at),
         "comparator": comparator_deck(at),
         "driver_tran": driver_tran_deck(at),

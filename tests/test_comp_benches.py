@@ -34,7 +34,7 @@ def run(tmp_path, circuit, bench):
 
 # Edges of the comp_timing probe, in us. A falling ramp crosses 10 % of
 # 1.8 V at 0.9 of its length and a rising one at 0.1.
-def timing_circuit(vod, smp=True, s2_rises=True):
+def timing_circuit(vod, smp=True, s2_rises=True, outn=((0, 0),)):
     s2 = [(0, 0), (20.514, 0), (20.515, 1.8), (21.0005, 1.8), (21.0015, 0)]
     if not s2_rises:
         s2 = [(0, 0)]
@@ -43,7 +43,7 @@ def timing_circuit(vod, smp=True, s2_rises=True):
         pwl("clk", "clk", [(0, 1.8), (20.5, 1.8), (20.501, 0), (21.0, 0), (21.001, 1.8)]),
         pwl("smp", "smp", [(0, 0), (20.8, 0), (20.801, 1.8)] if smp else [(0, 0)]),
         pwl("outp", "outp", vod),
-        "voutn outn 0 0",
+        pwl("outn", "outn", list(outn)),
         ".subckt comparator_probe",
         pwl("inv", "s2_b_inv", [(0, 0), (20.5045, 0), (20.5055, 1.8), (21.004, 1.8), (21.005, 0)]),
         ".ends",
@@ -69,8 +69,11 @@ def test_timing_known_answer(tmp_path):
     assert found["share_lag_ns"] == pytest.approx(3.2, abs=0.05)
     assert found["share_rise_v"] == pytest.approx(0, abs=1e-3)
     assert found["vod_error_mv"] == pytest.approx(0.3, abs=0.005)
+    assert found["kick_left_mv"] == pytest.approx(0.3, abs=0.005)
     assert found["kick_mv"] == pytest.approx(2.0, abs=0.01)
     assert found["smp_delay_ns"] == pytest.approx(300.0, abs=0.1)
+    # OUTN is 0 V, so the common mode is half of OUTP.
+    assert found["cm_move_mv"] == pytest.approx(0.15, abs=0.005)
 
 
 @pytest.mark.parametrize("vod, error, kick", [
@@ -80,12 +83,28 @@ def test_timing_known_answer(tmp_path):
 def test_timing_kick_in_either_direction(tmp_path, vod, error, kick):
     found = run(tmp_path, timing_circuit(vod), "comp_timing.sp")
     assert found["vod_error_mv"] == pytest.approx(error, abs=0.005)
+    assert found["kick_left_mv"] == pytest.approx(-error, abs=0.005)
     assert found["kick_mv"] == pytest.approx(kick, abs=0.01)
+
+
+# Both outputs move between the end of phase I (20.4955 us) and smp (20.8005 us).
+@pytest.mark.parametrize("outp, outn, error, move", [
+    ([(0, 1.0), (20.6, 1.0), (20.7, 1.0004)], [(0, 0.5), (20.6, 0.5), (20.7, 0.5004)], 0.0, 0.4),
+    ([(0, 1.0), (20.6, 1.0), (20.7, 0.99975)], [(0, 0.5), (20.6, 0.5), (20.7, 0.49975)], 0.0, -0.25),
+    ([(0, 1.0), (20.6, 1.0), (20.7, 1.0003)], [(0, 0.5), (20.6, 0.5), (20.7, 0.4999)], 0.4, 0.1),
+])
+def test_timing_common_mode_move(tmp_path, outp, outn, error, move):
+    found = run(tmp_path, timing_circuit(outp, outn=outn), "comp_timing.sp")
+    assert found["vod_error_mv"] == pytest.approx(error, abs=0.005)
+    assert found["cm_move_mv"] == pytest.approx(move, abs=0.005)
+    assert found["cm_move_abs_mv"] == pytest.approx(abs(move), abs=0.005)
 
 
 def test_timing_missing_smp_gives_no_figure(tmp_path):
     found = run(tmp_path, timing_circuit(STEADY, smp=False), "comp_timing.sp")
     assert "vod_error_mv" not in found
+    assert "kick_left_mv" not in found
+    assert "cm_move_mv" not in found
     assert "smp_delay_ns" not in found
 
 

@@ -262,14 +262,22 @@ def test_model_refuses_a_garbled_or_short_parameter_file(model_image, tmp_path):
     assert "given twice" in calibrate(model_image, path, "+start=0").stdout
 
 
-def test_mismatch_header_sets_switch_and_seed(tmp_path):
+def test_block_header_sets_supply_switch_and_seed(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param mismatch_factor=1\n.option seed=1 klu\n.temp 25\n")
-    at = {"header": str(header), "folder": tmp_path}
-    text = blocks.mismatch_header(at, 107).read_text()
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param mismatch_factor=1\n.option seed=1 klu\n.temp 25\n"
+                      ".param vdd=1.62\n")
+    at = {"header": str(header), "folder": tmp_path, "vdd": 1.62, "block_vdd": 1.98}
+    text = blocks.block_header(at, 107).read_text()
     assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=107 klu\n" in text
-    assert "MC_MM_SWITCH=0" not in text and "seed=1 " not in text
+    assert ".param vdd=1.98\n" in text
+    assert "MC_MM_SWITCH=0" not in text and "seed=1 " not in text and "vdd=1.62" not in text
 
-    header.write_text("* tt\n.option seed=1 klu\n")
+    text = blocks.block_header(at).read_text()
+    assert ".param MC_MM_SWITCH=0\n" in text and ".option seed=1 klu\n" in text and ".param vdd=1.98\n" in text
+
+    header.write_text("* tt\n.option seed=1 klu\n.param vdd=1.62\n")
     with pytest.raises(blocks.BlockError):
-        blocks.mismatch_header(at, 107)
+        blocks.block_header(at, 107)
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 klu\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.block_header(at)
