@@ -219,6 +219,23 @@ bar -24 [expr {$height + 8}] [expr {$width + 24}] $top
 box values [expr {$width / 2 - 2}] [expr {$top - 4}] [expr {$width / 2 + 2}] $top
 label VDD c metal5
 
+# Antenna jumpers on code_b0. Its one switch gate would otherwise carry the
+# whole met3 spine while met3 is etched (a sidewall ratio near 386 against the
+# kit's 400). We cut the spine on both sides of the gate's track and bridge
+# each cut in met4, through a hole in the VDD side bar between its via4 rows.
+set gate_row [expr {$rows - 2 - [lsearch -regexp $placement 0]}]
+set gate_track [expr {$gate_row * $pitch_y + [code_track 0]}]
+set x [expr {[spine 1] + 0.5}]
+foreach cut [list [expr {20 * floor(($gate_track - 3) / 20)}] [expr {20 * ceil(($gate_track + 3) / 20)}]] {
+    box values [expr {$x - 0.5}] [expr {$cut - 0.5}] [expr {$x + 0.5}] [expr {$cut + 0.5}]
+    erase metal3
+    box values [expr {$x - 0.7}] [expr {$cut - 1.8}] [expr {$x + 0.7}] [expr {$cut + 1.8}]
+    erase metal4
+    rect metal4 [expr {$x - 0.3}] [expr {$cut - 1.4}] [expr {$x + 0.3}] [expr {$cut + 1.4}]
+    via via3 $x [expr {$cut - 1.0}] 0.32 0.32
+    via via3 $x [expr {$cut + 1.0}] 0.32 0.32
+}
+
 save trim_array
 writeall force
 gds write trim_array

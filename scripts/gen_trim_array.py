@@ -78,11 +78,12 @@ class Sheet:
 def schematic():
     sheet = Sheet()
     sheet.text(NOTICE, 40, -430, 0.25)
-    sheet.text("trim array, 127 units of 42 uA", 40, -400, 0.4)
-    sheet.text(f"unit source W {UNIT_W} L {UNIT_L} nf {UNIT_NF}: 42 uA at Vov 0.15 V. The lvt Vth mismatch is 10.9 mV um, "
+    sheet.text("trim array, 127 units of 44.4 uA (4/9 Iref)", 40, -400, 0.4)
+    sheet.text(f"unit source W {UNIT_W} L {UNIT_L} nf {UNIT_NF}: 44.4 uA at Vov 0.15 V. The lvt Vth mismatch is 10.9 mV um, "
                "so 640 um2 is needed for sigma(I)/I under 0.5 % (0.30 % at tt, 0.36 % at ss_cold over 200 units)",
                40, -350, 0.25)
-    sheet.text(f"unit switch W {SWITCH_W} L {SWITCH_L}: 40 mV at 42 uA and ss_cold, on while code_bk is low",
+    sheet.text(f"unit switch W {SWITCH_W} L {SWITCH_L}: a saturated cascode of the unit at 44.4 uA while code_bk is low "
+               "(its gate at vcas), off while code_bk is at VDD",
                40, -320, 0.25)
     sheet.text("Bit k holds 2^k units, each its own instance so that every unit draws its own mismatch. "
                "The rows here are logical only. The common-centroid placement is drawn in layout/trim_array.tcl.",

@@ -216,10 +216,10 @@ spiceprefix=X
 N 1760 -300 1760 -330 {lab=VSS}
 N 1760 -300 1760 -270 {lab=VSS}
 C {lab_pin.sym} 1760 -270 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {Cascode bias: W 1.5 L 4 runs
-about 13 times denser than MND,
-leaving the bottom pair 0.24 to
-0.32 V} 1830 -360 0 0 0.2 0.2 {}
+T {Cascode bias: 10 uA in W 1.5 L 4
+runs 5.3 times denser than MND
+(100 uA in W 80), leaving the
+bottom pair 0.24 to 0.30 V} 1870 -360 0 0 0.2 0.2 {}
 T {wire load estimate} 2000 -250 0 0 0.3 0.3 {}
 T {cascode gate of the switches} 1260 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -600 0 0 {name=MPV
@@ -252,7 +252,7 @@ T {Diode, five fingers of W 1 L 1.5 at 50 uA: vcas sits
 at ff_hot. At tt that leaves each unit 0.43 V of Vsd,
 and a selected switch stays in saturation while vsrc
 is below vcas plus its threshold. It follows VDD and
-the PMOS threshold, as both of those need} 1000 -730 0 0 0.2 0.2 {}
+the PMOS threshold, as both of those need} 1360 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 -210 0 0 {name=MNV
 W=40
 L=4
@@ -272,7 +272,7 @@ N 1340 -180 1340 -210 {lab=VSS}
 N 1340 -180 1340 -150 {lab=VSS}
 C {lab_pin.sym} 1340 -150 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {Half of MND: 50 uA. No cascode,
-vcas leaves too little room} 1370 -200 0 0 0.2 0.2 {}
+vcas leaves too little room} 1420 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 -600 0 0 {name=MCV
 W=100
 L=20
@@ -294,8 +294,10 @@ N 1540 -630 1540 -600 {lab=VDD}
 N 1540 -600 1540 -570 {lab=VDD}
 C {lab_pin.sym} 1540 -660 0 1 {name=l23 sig_type=std_logic lab=VDD}
 T {Gate capacitor to VDD, W 100 L 20:
-about 17 pF holds vcas when a code
-step pulls the switch gates to it} 1570 -560 0 0 0.2 0.2 {}
+12.3 pF at tt (11.6 to 13.0 pF over
+the corners, ac at the vcas bias)
+holds vcas when a code step pulls
+the switch gates to it} 1570 -560 0 0 0.2 0.2 {}
 C {capa.sym} 2040 -150 0 0 {name=Cw1 value=50f}
 C {lab_pin.sym} 2040 -180 0 0 {name=l16 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2040 -120 0 0 {name=l17 sig_type=std_logic lab=VSS}

@@ -934,7 +934,7 @@ C {lab_pin.sym} 3300 -1670 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 3460 -1760 0 0 {name=l56 sig_type=std_logic lab=ph5}
 T {R1 to R5 about 19 kohm, C1 to C5 about 100 fF: 2.2 ns a step
 at tt, 2.9 ns at ss -40 C. Poly RC drifts less over corners
-than gate delay, so the inverters are minimum.} 1100 -1600 0 0 0.2 0.2 {}
+than gate delay, so the inverters are minimum.} 1240 -2060 0 0 0.2 0.2 {}
 T {switch phases} 1060 -1520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -1420 0 0 {name=MPA1
 W=1
@@ -1189,7 +1189,7 @@ C {opin.sym} 2380 -1300 0 0 {name=p_s1c lab=s1c}
 T {s1a closes with ph1 and opens
 with ph0. It stays low while en
 is low, so the auto-zero switches
-of the comparators stay open.} 1160 -1000 0 0 0.2 0.2 {}
+of the comparators stay open.} 1220 -1170 0 0 0.2 0.2 {}
 T {SB1 SC1 S2I 1/2 predrive the 2/4 output
 drivers: edges of 0.7 ns or less into
 160 fF at ss -40 C} 1660 -1060 0 0 0.2 0.2 {}
@@ -1740,7 +1740,7 @@ T {MPE cuts the bias branch
 while disabled} 1330 -1010 0 0 0.2 0.2 {}
 T {MPD: diode for the 5 uA from ref_mirror,
 lvt for headroom at 1.62 V. MPM: half
-copy, 2.5 uA into the ramp cap} 880 -940 0 0 0.2 0.2 {}
+copy, 2.5 uA into the ramp cap} 790 -940 0 0 0.2 0.2 {}
 T {MNR resets the
 ramp in phase I} 1440 -600 0 0 0.2 0.2 {}
 T {CR about 0.9 pF: the trip

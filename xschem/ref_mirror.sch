@@ -288,10 +288,10 @@ N 3060 -600 3060 -520 {lab=vcp}
 N 3060 -600 3100 -600 {lab=vcp}
 N 3140 -520 3240 -520 {lab=vcp}
 C {opin.sym} 3240 -520 0 0 {name=p9 lab=vcp}
-T {Cascode bias. At 10 uA this
-diode runs 9 times denser
-than MD, so MD keeps enough
-Vsd at ss_cold} 3210 -660 0 0 0.2 0.2 {}
+T {Cascode bias. At 10 uA in W 9
+this diode runs 4 times denser
+than MD (100 uA in W 360), so
+MD keeps enough Vsd at ss_cold} 3230 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3120 -390 0 0 {name=MNCP
 W=4
 L=2

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {common-mode sense} 40 -320 0 0 0.4 0.4 {}
-T {10 kohm each: 20 kohm across 50 ohm costs 0.25 % of Vod, trimmed out} 40 -280 0 0 0.25 0.25 {}
+T {W 0.35 L 7.2, 8.1 kohm each at tt: 16 kohm across 50 ohm costs 0.31 % of Vod, trimmed out} 40 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 160 -140 0 0 {name=R1
 W=0.35
 L=7.2
