@@ -70,6 +70,9 @@ rfail fail 0 1meg
 * at 502.917 mV in both bridge states. Bypassing the evaluation of devices whose terminal voltages
 * have not moved halves the load time and moves Vod to 502.952 and 502.920 mV (0.035 mV at most).
 * Together they take the run from 10.7 to 4.2 minutes (ngspice by hand, one thread, beside one other run).
+* They leave up to 0.76 mV of numerical wander within a clock at ff_hot, so they suit this bench,
+* which reads only the final code and Vod, and no settling read; model_agreement runs this deck
+* without them (design review R37).
 .options chgtol=1e-13 bypass=1
 
 .control

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 
-BASIS = [0] + [2 ** bit for bit in range(7)]
+BASIS = [0] + [2 ** bit for bit in range(7)] + [127]
 LOADS = (48, 53)
 TEST_CHARGE = 1e-12
 
@@ -294,22 +294,28 @@ def run_all(folder, decks, workers):
 
 
 def bit_currents(currents):
-    """Main source and each bit from the basis codes."""
+    """Main source, each bit and the bits' interaction from the basis codes. Each bit is measured
+    alone; with every bit on, vsrc stands higher and each unit gives a little less, which the
+    interaction takes as a loss in proportion to the product of every pair of bits' currents."""
     main = currents[0]
-    return main, [currents[2 ** bit] - main for bit in range(7)]
+    bits = [currents[2 ** bit] - main for bit in range(7)]
+    pairs = sum(bits) ** 2 - sum(bit ** 2 for bit in bits)
+    return main, bits, (main + sum(bits) - currents[127]) / pairs
 
 
 def parameters(at, logs, folder):
     """The model's parameters from the logs of the block runs."""
     supply = second_supply(at["block_vdd"])
-    main_48, bits_48 = bit_currents(parse_currents(logs["driver_48"]))
-    main_53, bits_53 = bit_currents(parse_currents(logs["driver_53"]))
-    main_far, bits_far = bit_currents(parse_currents(logs["driver_supply"]))
+    main_48, bits_48, pairs_48 = bit_currents(parse_currents(logs["driver_48"]))
+    main_53, bits_53, pairs_53 = bit_currents(parse_currents(logs["driver_53"]))
+    main_far, bits_far, pairs_far = bit_currents(parse_currents(logs["driver_supply"]))
     comparator = parse_comparator(logs["comparator"])
 
+    def at_50(at_48, at_53):
+        return at_48 + (at_53 - at_48) * (50 - 48) / (53 - 48)
+
     def slope(far, at_48, at_53):
-        at_50 = at_48 + (at_53 - at_48) * (50 - 48) / (53 - 48)
-        return (far / at_50 - 1) / (supply - at["block_vdd"])
+        return (far / at_50(at_48, at_53) - 1) / (supply - at["block_vdd"])
 
     values = {
         "vdd_corner": at["block_vdd"],
@@ -317,6 +323,9 @@ def parameters(at, logs, folder):
         "i_main_53": main_53,
         "s_main": slope(main_far, main_48, main_53),
         "r_sense": parse_sense(logs["sense"]),
+        "k_int_48": pairs_48,
+        "k_int_53": pairs_53,
+        "s_int": (pairs_far - at_50(pairs_48, pairs_53)) / (supply - at["block_vdd"]),
         "os_hi": comparator["offset_upper_mv"] / 1e3,
         "os_lo": comparator["offset_lower_mv"] / 1e3,
     }

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write the model's record (reStructuredText) and its plots from the model_yield runs of `make model-records`."""
 
+import math
 import statistics
 import subprocess
 import sys
@@ -64,20 +65,26 @@ def plots(results, folder):
     axes.axhspan(497, 503, color="0.9", label="window")
     axes.set_xlabel("start code")
     axes.set_ylabel("calibrated Vod (mV)")
-    axes.set_title("Model: calibrated Vod from every start code, nominal Iref and load", fontsize=9)
+    axes.set_title("Model, parameters from model_yield at each corner (make model-records):\n"
+                   "calibrated Vod from every start code, Iref 100 uA, 50 ohm, the corner's supply", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(folder / "model_start_codes.png")
     pyplot.close(figure)
 
+    # Widen the range past the limits when a draw lies outside them, so that no draw drops off the plot.
+    every = [vod for corner in CORNERS for vod in results[corner]["vods"]]
+    low, high = min(494.0, math.floor(min(every))), max(506.0, math.ceil(max(every)))
     figure, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        axes.hist(results[corner]["vods"], bins=60, range=(494, 506), histtype="step", label=corner)
-    axes.axvline(495, color="0.5", linestyle="--")
+        axes.hist(results[corner]["vods"], bins=round(5 * (high - low)), range=(low, high), histtype="step",
+                  label=corner)
+    axes.axvline(495, color="0.5", linestyle="--", label="495 and 505 mV")
     axes.axvline(505, color="0.5", linestyle="--")
     axes.set_xlabel("calibrated Vod (mV)")
     axes.set_ylabel("draws")
-    axes.set_title(f"Model: calibrated Vod of {DRAWS} draws at each corner", fontsize=9)
+    axes.set_title(f"Model, model_yield at each corner (make model-records):\n"
+                   f"calibrated Vod of the {DRAWS} yield draws at each corner", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(folder / "model_vod_histogram.png")

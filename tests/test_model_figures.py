@@ -116,16 +116,20 @@ def test_yield_figures_fail_on_bad_input():
 
 def test_bit_currents_from_the_basis_codes():
     currents = {0: 8e-3, **{2 ** bit: 8e-3 + 40e-6 * 2 ** bit * (1.01 if bit == 3 else 1) for bit in range(7)}}
-    main, bits = blocks.bit_currents(currents)
+    bits = [currents[2 ** bit] - 8e-3 for bit in range(7)]
+    pairs = sum(bits) ** 2 - sum(bit ** 2 for bit in bits)
+    currents[127] = 8e-3 + sum(bits) - 2.0 * pairs
+    main, bits, interaction = blocks.bit_currents(currents)
     assert main == 8e-3
     assert bits[0] == pytest.approx(40e-6)
     assert bits[3] == pytest.approx(323.2e-6)
     assert bits[6] == pytest.approx(2.56e-3)
+    assert interaction == pytest.approx(2.0)
 
 
 def test_currents_need_every_basis_code():
     log = "\n".join(f"current {code} 0.008" for code in blocks.BASIS)
-    assert blocks.parse_currents(log)[64] == 0.008
+    assert blocks.parse_currents(log)[64] == 0.008 and blocks.parse_currents(log)[127] == 0.008
     with pytest.raises(blocks.BlockError):
         blocks.parse_currents(log.replace("current 64 0.008", ""))
     with pytest.raises(blocks.BlockError):
@@ -201,6 +205,7 @@ def test_logic_results():
 
 def model_params(tmp_path, **changes):
     values = {"vdd_corner": 1.8, "i_main_48": 8e-3, "i_main_53": 8e-3, "s_main": 0.0, "r_sense": 1e9,
+              "k_int_48": 0.0, "k_int_53": 0.0, "s_int": 0.0,
               "os_hi": 0.0, "os_lo": 0.0, "residue_up": 0.0, "residue_down": 0.0, "kick": 0.0}
     for bit in range(7):
         values.update({f"i_bit{bit}_48": 40e-6 * 2 ** bit, f"i_bit{bit}_53": 40e-6 * 2 ** bit, f"s_bit{bit}": 0.0})
@@ -281,3 +286,14 @@ def test_block_header_sets_supply_switch_and_seed(tmp_path):
     header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 klu\n")
     with pytest.raises(blocks.BlockError):
         blocks.block_header(at)
+
+
+def test_model_interaction_takes_pairs_of_bits(model_image, tmp_path):
+    # 1000 /A on every pair of selected bits: code 3 (40 and 80 uA) would lose 2 x 40u x 80u x 1000,
+    # 6.4 uA, and the end code reads its linear Vod less the loss of its own pairs
+    params = model_params(tmp_path, k_int_48=1000.0, k_int_53=1000.0)
+    run = figures.parse_run(calibrate(model_image, params, "+start=0").stdout, ["code_final", "vod_mv"])
+    bits = [40e-6 * 2 ** bit for bit in range(7) if (int(run["code_final"]) >> bit) & 1]
+    loss = 1000.0 * (sum(bits) ** 2 - sum(bit ** 2 for bit in bits))
+    assert run["vod_mv"] == pytest.approx(1e3 * (8e-3 + sum(bits) - loss) * 50, abs=1e-4)
+    assert loss > 0.5e-6
