@@ -7,7 +7,8 @@ R8 come from the first review, which changed the plan before design started. Row
 from a second reading of the plan and were checked against the design as built. Rows R12 to R16
 come from a review of the revised plan (drawn array, crossings, comparator timing, range balance)
 against the first cut's figures, and rows R17 to R23 were measured on the first cut itself. Rows
-from R24 on were found while this round was built.
+R24 and R25 were found while that round was built. Rows R26 to R37 come from the third review,
+which read the drawn array and the plan's sections on the model, the logic and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +258,108 @@ from R24 on were found while this round was built.
        (``scripts/merge_fingers.py``); ``signoff/abbcal.toml`` reads that netlist, which signoff
        holds to the schematic and to Magic's capacitance.
      - every whole-IP bench; ``tests/test_merge_fingers.py``
+   * - R26
+     - The benches that guard R12, R13 and R15 (step_residue, comp_timing, comp_decision) stood in
+       the configuration with no row on their figures, so CI did not run them, and a change that
+       brought back the residue, the kick or a late decision would have passed CI.
+     - a mended case has no guard
+     - Project rows at every corner: residue_at_smp (at most 0.2 mV), kick_at_smp (at most
+       0.1 mV) and decision_lead (at least 100 ns). Their runs at tt, ss_cold and ff_hot on the
+       schematic with the extracted array read residues of 0.053, 0.025 and 0.047 mV, kicks of
+       0.0001, 0.0006 and 0.0004 mV and leads of 207.7, 244.0 and 193.0 ns. comp_decision searches
+       fewer points, which cuts its run to about 2 minutes.
+     - residue_at_smp, kick_at_smp and decision_lead in every CI run
+   * - R27
+     - The lvt unit switches (W 6, L 0.35) leak when off at ff and 85 C, about 90 uA at code 0
+       (two steps), and the leakage was in no budget.
+     - budget gap, stretch row
+     - The drift bench prints the array's current at code 0, every switch off: 83.28 uA at
+       ff_hot (0.66 uA a switch), 0.35 uA at tt and 0.0001 uA at ss_cold, and 0.056 uA at ff and
+       -40 C. The error budget has a row for it and the drift diagnosis names it. The model's bit
+       currents are measured at the corner, so they hold it. A longer switch waits for the drift
+       work.
+     - drift in every CI run (printed figures); error budget
+   * - R28
+     - The comparator benches drive each comparator through 25 ohm, but on the top level the
+       common mode of OUTP and OUTN is held only by the common-mode loop and 2 pF per pin, and the
+       comparator reads OUTP at the end of phase I against OUTN at smp, so a common-mode move
+       between those instants reads as Vod.
+     - misjudges the offset rows slightly
+     - comp_timing prints the common-mode move between the two instants on the top level: -0.0001,
+       +0.0004 and +0.0001 mV at tt, ss_cold and ff_hot. The error budget counts it, and a project
+       row holds it to 0.1 mV.
+     - cm_move_at_smp in every CI run
+   * - R29
+     - The seven code-line inverters are kit standard cells with VGND at vcas and VNB at VSS. In a
+       standard-cell row the tap cells tie VNB to VGND, which would short vcas to the substrate.
+       SPICE cannot show it.
+     - blocks the function on silicon
+     - The top level (the comment over the code lines) and the plan say that these inverters sit
+       in the analog area with their own vcas rail and substrate taps, never in a tapped row.
+     - no run can show it; the top level's comment and the datasheet's layout notes
+   * - R30
+     - The code_b0 met3 spine, about 480 um on one 2.1 um2 switch gate, stood near Magic's
+       sidewall antenna limit, and signoff runs no antenna rule.
+     - silicon risk
+     - The spine is bridged in met4 at its gate, so the met3 that the gate sees while met3 is
+       etched is short. ``make antenna`` runs Magic's antenna check on the array and writes
+       ``doc/trim_array_antenna.rst``: no violation, the worst ratio in metal3 at 193.2, 48.3 % of
+       the limit.
+     - trim_array's DRC and LVS in every CI run; the antenna record
+   * - R31
+     - ``make merged`` wrote its capacitance-only extraction to the path of the rc netlist, so a
+       later reader of that path got no resistors.
+     - misjudges a record
+     - The capacitance-only extraction goes to ``build/extracted_c``.
+     - ``make array-rails`` after ``make all``
+   * - R32
+     - Two whole-loop transistor runs from the end codes at each corner, with the model fault's
+       reruns, would have added 85 to 110 core-minutes to CI.
+     - CI budget
+     - The transistor runs start six codes short of the model's final code on the walk's side and
+       run in parallel, bounded by 30 clocks; settle_up and settle_down judge the long walks. The
+       README lists the CI runs with their core-minutes.
+     - model_loop_done in every CI run; CI time in the README
+   * - R33
+     - One nominal run per corner gives only the systematic comparator offsets and exact bit
+       currents, so every draw would stop inside the window and yield_pct would read 100 % whatever
+       the mismatch; a point estimate also overstates the yield of a finite sample.
+     - misjudges model_yield
+     - model_yield draws its own block mismatch with fixed seeds (the comparator flip search at
+       twelve seeds, 101 to 112; one mismatch operating point of the array for its 127 unit
+       currents, with a second seed to prove that the draw took effect), then 10,000 parts with
+       seed 20261225. A part counts only if it ends with done and Vod within 1 %, and yield_pct is
+       the one-sided 95 % lower confidence bound.
+     - model_yield at every corner; the bound's known-answer tests in
+       ``tests/test_model_figures.py``
+   * - R34
+     - The model re-extracted its parameters from the faulted netlist, so a slip inside a block
+       moved the model and the transistors together, and no model row could catch it.
+     - the required model fault cannot be caught
+     - Each block is driven at its own pins in the model's block runs. The planted fault swaps the
+       code lines of bits 4 and 5 in the top level, which those runs cannot see.
+     - the fault code_lines_4_5_swapped on model_code
+   * - R35
+     - One supply slope for the whole current put code 98 at 1.62 V, 90 uA and 48 ohm about
+       6.2 mV high at ff and 85 C, and model_agreement ran only at each corner's own supply.
+     - misjudges model_yield and the datasheet's records
+     - A supply slope for the main source, one for each bit and one for each of the two
+       coefficients of the pair loss (at codes 63 and 127). ``make crossings`` runs model_agreement
+       at ff, 85 C and 1.62 V, the model's blocks run at 1.98 V.
+     - the crossings record
+   * - R36
+     - A datasheet with min and max over tt, ss_cold and ff_hot only would hide the misses at
+       1.62 V and 85 C, and KLU, which the configuration sets for every run, breaks .noise.
+     - overstates the part
+     - The datasheet takes min and max over the CI corners and the crossings record and prints
+       the misses. ``make noise`` runs the comparator's .noise without KLU and writes its record;
+       the kit's poly resistors carry thermal noise in it.
+     - the datasheet; the noise record
+   * - R37
+     - calibrate sets ``chgtol=1e-13 bypass=1`` for speed. At ff_hot they leave up to 0.76 mV of
+       numerical wander within a clock, more than a settling read or a model comparison can
+       resolve.
+     - misjudges fine reads
+     - calibrate keeps the options, as it reads only the final code and Vod, and says so in its
+       comment. model_agreement runs the same deck with ngspice's default settings.
+     - model_agreement in every CI run; calibrate's comment

@@ -31,8 +31,9 @@ Vod there. Vod moves almost linearly with the code, so the shares hold over the 
        1.166 for the two factors.
    * - Load, 48 to 53 ohm
      - -4 to +6 %
-     - The same code_sweep runs. The 20 kohm sense pair across the load costs 0.25 % and moves
-       with it.
+     - The same code_sweep runs. The sense pair across the load (W 0.35, L 7.2 each, 8.12 kohm
+       at tt in the model's sense_res block run of model_agreement) takes 0.31 % of the source
+       current and moves with the load.
    * - Process and corner
      - -1.7 to +2.6 %
      - code_sweep at nominal Iref and load in the full run: code 0 at

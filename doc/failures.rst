@@ -228,6 +228,37 @@ Driver transient stopped at its last point
    33 us, its last time point, 1 us after the test charge; the same deck ran at tt. The run now
    ends at 34 us and reads nothing after 33 us.
 
+Model steps at the low supply read small
+   The first model took each bit's current from a block run with that bit alone on. With every
+   bit on, vsrc stands higher and each unit gives a little less, so a sum of bits measured alone
+   puts a code with many bits on too high. At ff and 85 C with the supply at 1.62 V the model read
+   the step from 63 to 64 as 0.223 % against 0.397 % on the transistors, and step_yield_pct read
+   56.45 % at ff_hot. The block runs then added code 127, and the model took away a loss in
+   proportion to the products of every pair of selected bits' currents, with its own supply slope.
+   One coefficient read at code 127 over-read the loss of the low codes: the step from 63 to 64 at
+   1.62 V read 0.642 % in the model against at most 0.5026 % on the transistors (ff, 85 C, 1.62 V,
+   110 uA, 53 ohm), and step_yield_pct read 97.06, 97.95 and 82.27 % at tt, ss_cold and ff_hot.
+   The block runs now read the coefficient at codes 63 and 127, each with its supply slope, and
+   the model goes from the first to the second as the trim's share of the full array passes that
+   of the six low bits.
+
+Flow and gate-level bench
+   The installed OpenROAD names the timing corners scenes, so ``report_checks -corner`` was
+   refused; the timing script uses ``-scenes``. Before the flow repaired timing after the clock
+   tree was built, the removal check of rst_n at the fast corner read negative; the step after the
+   clock tree (``flow/post_cts.tcl``) reads the constraints again, which the stock flow unsets by
+   then, and repairs hold. With the cell models at zero delay the flops of the routed netlist
+   raced the clock edge that they share; the flops' models now take UNIT_DELAY of 0.1 ns. The
+   flow's figure reader first had the name of the model's reader (``figures.py``), and the tests
+   imported one for the other; it is ``flow/flow_figures.py``.
+
+Comparator noise run
+   At ff_hot the operating point of the phase II noise run failed with the comparator's buffer
+   input floating, as V5, V6 and the top of C3 were already tied through 1 TH inductors; a fourth
+   inductor now ties the buffer input. After ``noise`` the current plot holds the totals, so the
+   spectra were written from the wrong plot until each ``noise`` is followed by ``setplot
+   previous``.
+
 Benches and CI
 --------------
 

@@ -12,8 +12,9 @@
 //   i_main_48, _53       main source, code 0, at 48 and 53 ohm (A) driver op, Iref 100 uA
 //   i_bit<k>_48, _53     bit k alone, less code 0 (A)               driver op, Iref 100 uA
 //   s_main, s_bit<k>     supply slope of each share (1/V)           driver op at a second supply
-//   k_int_48, _53        loss per product of two bits' currents    driver op at code 127
-//     (1/A), s_int its supply slope (1/A/V)
+//   k63_48, _53,         loss per product of two bits' currents    driver op at codes 63 and 127
+//   k127_48, _53           (1/A), at codes 63 and 127
+//   s_k63, s_k127        their supply slopes (1/A/V)                driver op at a second supply
 //   r_sense              one sense resistor (ohm)                   sense_res op
 //   os_hi, os_lo         comparator offsets from Vref+, Vref- (V)   comparator flip search
 //   residue_up, _down    Vod at smp less settled, after a step (V)  driver transient, 63 to 64 and back
@@ -40,7 +41,7 @@ module abbcal_model (
   real i_bit_48[7], i_bit_53[7];
   real s_main = 0.0;
   real s_bit[7];
-  real k_int_48 = 0.0, k_int_53 = 0.0, s_int = 0.0;
+  real k63_48 = 0.0, k63_53 = 0.0, k127_48 = 0.0, k127_53 = 0.0, s_k63 = 0.0, s_k127 = 0.0;
   real r_sense = 1e12;
   real os_hi = 0.0, os_lo = 0.0;
   real residue_up = 0.0, residue_down = 0.0;
@@ -54,7 +55,7 @@ module abbcal_model (
   real vod_sampled = 0.0;
 
   // parameter file
-  localparam int PARAMETERS = 34;
+  localparam int PARAMETERS = 37;
 
   initial begin
     string path, line, name;
@@ -90,9 +91,12 @@ module abbcal_model (
     else if (name == "i_main_53") i_main_53 = value;
     else if (name == "s_main") s_main = value;
     else if (name == "r_sense") r_sense = value;
-    else if (name == "k_int_48") k_int_48 = value;
-    else if (name == "k_int_53") k_int_53 = value;
-    else if (name == "s_int") s_int = value;
+    else if (name == "k63_48") k63_48 = value;
+    else if (name == "k63_53") k63_53 = value;
+    else if (name == "k127_48") k127_48 = value;
+    else if (name == "k127_53") k127_53 = value;
+    else if (name == "s_k63") s_k63 = value;
+    else if (name == "s_k127") s_k127 = value;
     else if (name == "os_hi") os_hi = value;
     else if (name == "os_lo") os_lo = value;
     else if (name == "residue_up") residue_up = value;
@@ -128,22 +132,31 @@ module abbcal_model (
   endtask
 
   // Source current and Vod. Each bit is measured alone, so the pairs of selected bits lose what
-  // the higher vsrc takes from them when they are on together.
+  // the higher vsrc takes from them when they are on together. The loss per pair is read at code
+  // 63 and at code 127: it holds its code-63 value up to that share of the whole trim current and
+  // rises in proportion to the share from there to code 127.
   function automatic real current(input logic [6:0] at_code);
-    real share, dv, main, bit_current, trim, squares, interaction;
+    real share, dv, main, bit_current, trim, squares, full, low_share, trim_share, k63, k127, k_pair;
     share = (rload - 48.0) / 5.0;
     dv = vdd - vdd_corner;
     main = (i_main_48 + share * (i_main_53 - i_main_48)) * (1.0 + s_main * dv);
     trim = 0.0;
     squares = 0.0;
-    for (int k = 0; k < 7; k++)
+    full = 0.0;
+    for (int k = 0; k < 7; k++) begin
+      bit_current = (i_bit_48[k] + share * (i_bit_53[k] - i_bit_48[k])) * bit_error[k] * (1.0 + s_bit[k] * dv);
+      full += bit_current;
       if (at_code[k]) begin
-        bit_current = (i_bit_48[k] + share * (i_bit_53[k] - i_bit_48[k])) * bit_error[k] * (1.0 + s_bit[k] * dv);
         trim += bit_current;
         squares += bit_current * bit_current;
       end
-    interaction = (k_int_48 + share * (k_int_53 - k_int_48) + s_int * dv) * (trim * trim - squares);
-    return (main + trim - interaction) * iref / IREF_NOMINAL;
+      if (k == 6) low_share = (full - bit_current) / full;
+    end
+    k63 = k63_48 + share * (k63_53 - k63_48) + s_k63 * dv;
+    k127 = k127_48 + share * (k127_53 - k127_48) + s_k127 * dv;
+    trim_share = trim / full;
+    k_pair = trim_share <= low_share ? k63 : k63 + (k127 - k63) * (trim_share - low_share) / (1.0 - low_share);
+    return (main + trim - k_pair * (trim * trim - squares)) * iref / IREF_NOMINAL;
   endfunction
 
   function automatic real vod(input logic [6:0] at_code);

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 
-BASIS = [0] + [2 ** bit for bit in range(7)] + [127]
+BASIS = sorted([0] + [2 ** bit for bit in range(7)] + [63, 127])
 LOADS = (48, 53)
 TEST_CHARGE = 1e-12
 
@@ -295,12 +295,18 @@ def run_all(folder, decks, workers):
 
 def bit_currents(currents):
     """Main source, each bit and the bits' interaction from the basis codes. Each bit is measured
-    alone; with every bit on, vsrc stands higher and each unit gives a little less, which the
-    interaction takes as a loss in proportion to the product of every pair of bits' currents."""
+    alone; with more bits on, vsrc stands higher and each unit gives a little less. The model takes
+    that as a loss in proportion to the products of every pair of selected bits' currents, with a
+    coefficient read at code 63 and at code 127 (it grows as vsrc rises)."""
     main = currents[0]
     bits = [currents[2 ** bit] - main for bit in range(7)]
-    pairs = sum(bits) ** 2 - sum(bit ** 2 for bit in bits)
-    return main, bits, (main + sum(bits) - currents[127]) / pairs
+
+    def coefficient(code):
+        selected = [bits[bit] for bit in range(7) if code >> bit & 1]
+        pairs = sum(selected) ** 2 - sum(bit ** 2 for bit in selected)
+        return (main + sum(selected) - currents[code]) / pairs
+
+    return main, bits, {code: coefficient(code) for code in (63, 127)}
 
 
 def parameters(at, logs, folder):
@@ -323,9 +329,12 @@ def parameters(at, logs, folder):
         "i_main_53": main_53,
         "s_main": slope(main_far, main_48, main_53),
         "r_sense": parse_sense(logs["sense"]),
-        "k_int_48": pairs_48,
-        "k_int_53": pairs_53,
-        "s_int": (pairs_far - at_50(pairs_48, pairs_53)) / (supply - at["block_vdd"]),
+        "k63_48": pairs_48[63],
+        "k63_53": pairs_53[63],
+        "s_k63": (pairs_far[63] - at_50(pairs_48[63], pairs_53[63])) / (supply - at["block_vdd"]),
+        "k127_48": pairs_48[127],
+        "k127_53": pairs_53[127],
+        "s_k127": (pairs_far[127] - at_50(pairs_48[127], pairs_53[127])) / (supply - at["block_vdd"]),
         "os_hi": comparator["offset_upper_mv"] / 1e3,
         "os_lo": comparator["offset_lower_mv"] / 1e3,
     }

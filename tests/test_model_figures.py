@@ -117,19 +117,21 @@ def test_yield_figures_fail_on_bad_input():
 def test_bit_currents_from_the_basis_codes():
     currents = {0: 8e-3, **{2 ** bit: 8e-3 + 40e-6 * 2 ** bit * (1.01 if bit == 3 else 1) for bit in range(7)}}
     bits = [currents[2 ** bit] - 8e-3 for bit in range(7)]
-    pairs = sum(bits) ** 2 - sum(bit ** 2 for bit in bits)
-    currents[127] = 8e-3 + sum(bits) - 2.0 * pairs
+    for code, coefficient in ((63, 0.5), (127, 2.0)):
+        selected = [bits[bit] for bit in range(7) if code >> bit & 1]
+        pairs = sum(selected) ** 2 - sum(bit ** 2 for bit in selected)
+        currents[code] = 8e-3 + sum(selected) - coefficient * pairs
     main, bits, interaction = blocks.bit_currents(currents)
     assert main == 8e-3
     assert bits[0] == pytest.approx(40e-6)
     assert bits[3] == pytest.approx(323.2e-6)
     assert bits[6] == pytest.approx(2.56e-3)
-    assert interaction == pytest.approx(2.0)
+    assert interaction[63] == pytest.approx(0.5) and interaction[127] == pytest.approx(2.0)
 
 
 def test_currents_need_every_basis_code():
     log = "\n".join(f"current {code} 0.008" for code in blocks.BASIS)
-    assert blocks.parse_currents(log)[64] == 0.008 and blocks.parse_currents(log)[127] == 0.008
+    assert blocks.parse_currents(log)[64] == 0.008 and blocks.parse_currents(log)[63] == 0.008
     with pytest.raises(blocks.BlockError):
         blocks.parse_currents(log.replace("current 64 0.008", ""))
     with pytest.raises(blocks.BlockError):
@@ -205,7 +207,7 @@ def test_logic_results():
 
 def model_params(tmp_path, **changes):
     values = {"vdd_corner": 1.8, "i_main_48": 8e-3, "i_main_53": 8e-3, "s_main": 0.0, "r_sense": 1e9,
-              "k_int_48": 0.0, "k_int_53": 0.0, "s_int": 0.0,
+              "k63_48": 0.0, "k63_53": 0.0, "k127_48": 0.0, "k127_53": 0.0, "s_k63": 0.0, "s_k127": 0.0,
               "os_hi": 0.0, "os_lo": 0.0, "residue_up": 0.0, "residue_down": 0.0, "kick": 0.0}
     for bit in range(7):
         values.update({f"i_bit{bit}_48": 40e-6 * 2 ** bit, f"i_bit{bit}_53": 40e-6 * 2 ** bit, f"s_bit{bit}": 0.0})
@@ -288,12 +290,26 @@ def test_block_header_sets_supply_switch_and_seed(tmp_path):
         blocks.block_header(at)
 
 
-def test_model_interaction_takes_pairs_of_bits(model_image, tmp_path):
-    # 1000 /A on every pair of selected bits: code 3 (40 and 80 uA) would lose 2 x 40u x 80u x 1000,
-    # 6.4 uA, and the end code reads its linear Vod less the loss of its own pairs
-    params = model_params(tmp_path, k_int_48=1000.0, k_int_53=1000.0)
-    run = figures.parse_run(calibrate(model_image, params, "+start=0").stdout, ["code_final", "vod_mv"])
-    bits = [40e-6 * 2 ** bit for bit in range(7) if (int(run["code_final"]) >> bit) & 1]
-    loss = 1000.0 * (sum(bits) ** 2 - sum(bit ** 2 for bit in bits))
-    assert run["vod_mv"] == pytest.approx(1e3 * (8e-3 + sum(bits) - loss) * 50, abs=1e-4)
-    assert loss > 0.5e-6
+def interaction_loss(code, low, high):
+    """The loss of the model's pairs of bits at a code, units of 40 uA times 2^k."""
+    bits = [40e-6 * 2 ** bit for bit in range(7) if code >> bit & 1]
+    full, low_share = 127 * 40e-6, 63 / 127
+    share = sum(bits) / full
+    k = low if share <= low_share else low + (high - low) * (share - low_share) / (1 - low_share)
+    return k * (sum(bits) ** 2 - sum(bit ** 2 for bit in bits))
+
+
+@pytest.mark.parametrize("low, high", [(20.0, 20.0), (4.0, 20.0), (20.0, 4.0)])
+def test_model_interaction_takes_pairs_of_bits(model_image, tmp_path, low, high):
+    # A loss per pair of 20 /A takes 2 x 40u x 80u x 20 = 0.128 uA from code 3 at 100 uA. At 80 uA
+    # the loop stops above code 63, and the end code reads its linear Vod less the loss of its own
+    # pairs, with the coefficient between its values at codes 63 and 127 by the share of the whole
+    # trim current, so that swapping them shows.
+    params = model_params(tmp_path, k63_48=low, k63_53=low, k127_48=high, k127_53=high)
+    run = figures.parse_run(calibrate(model_image, params, "+start=127", "+iref=80e-6").stdout,
+                            ["code_final", "vod_mv"])
+    code = int(run["code_final"])
+    bits = [40e-6 * 2 ** bit for bit in range(7) if code >> bit & 1]
+    loss = interaction_loss(code, low, high)
+    assert code > 63 and loss > 2e-6
+    assert run["vod_mv"] == pytest.approx(1e3 * (8e-3 + sum(bits) - loss) * 0.8 * 50, abs=1e-4)
