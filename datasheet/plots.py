@@ -223,7 +223,7 @@ def draw_eye(plot, found, path):
     axes.set_xlim(0, 2)
     axes.set_xlabel(f"time (unit intervals of {1e9 * found['unit_interval']:g} ns)")
     axes.set_ylabel("Vod (mV)")
-    axes.set_title(f"PRBS7 eye at 400 Mb/s, tt, code 48, 50 ohm and 2 pF per pin: transmit\n({SCHEMATIC}); "
+    axes.set_title(f"PRBS7 eye at 400 Mb/s, tt, code 48, 50 ohm and 2 pF per pin: transmit\n({SCHEMATIC})\n"
                    f"height {1e3 * found['height']:.1f} mV at the centre, crossings within "
                    f"{100 * found['crossing_spread_ui']:.1f} % of a unit interval")
     axes.grid(alpha=0.3)
