@@ -344,8 +344,10 @@ which read the drawn array and the plan's sections on the model, the logic and t
        6.2 mV high at ff and 85 C, and model_agreement ran only at each corner's own supply.
      - misjudges model_yield and the datasheet's records
      - A supply slope for the main source, one for each bit and one for each of the two
-       coefficients of the pair loss (at codes 63 and 127). ``make crossings`` runs model_agreement
-       at ff, 85 C and 1.62 V, the model's blocks run at 1.98 V.
+       coefficients of the pair loss (at codes 63 and 127), each read at Iref 90, 100 and 110 uA,
+       because the first recorded run at 1.62 V ended 3 codes apart with the slopes read at
+       100 uA alone. ``make crossings`` runs model_agreement at ff, 85 C and 1.62 V, the model's
+       blocks at 1.98 V.
      - the crossings record
    * - R36
      - A datasheet with min and max over tt, ss_cold and ff_hot only would hide the misses at

@@ -242,6 +242,18 @@ Model steps at the low supply read small
    the model goes from the first to the second as the trim's share of the full array passes that
    of the six low bits.
 
+Model code at the low supply and low Iref
+   The first agreement run at ff, 85 C and 1.62 V (``make crossings`` on commit 1605400, the
+   model's blocks at 1.98 V) ended 3 codes apart from code 0 at 90 uA and 48 ohm: 100 in the model
+   against 97 on the transistors. The model scaled every current by Iref over 100 uA and took the
+   supply slopes at 100 uA. Driver block runs at code 97 at that corner show both to be wrong: at
+   1.98 V and 90 uA the source gives 90.22 % of its 100 uA current, not 90 %, and from 1.98 to
+   1.62 V it loses 1.67 % at 90 uA against 2.21 % at 100 uA, because a unit with less gate drive
+   needs less headroom. Together they put the model 0.8 % low there. The block runs now add Iref
+   90 and 110 uA at both supplies, and the model takes each share's gain, supply slope and pair
+   loss along straight lines through 90, 100 and 110 uA. The same run then read 0 steps and
+   0.11 %, and the CI corners 0 steps and at most 0.03 % (against 1 step and 0.27 % before).
+
 Flow and gate-level bench
    The installed OpenROAD names the timing corners scenes, so ``report_checks -corner`` was
    refused; the timing script uses ``-scenes``. Before the flow repaired timing after the clock
@@ -280,3 +292,12 @@ CI over its time
    (the same offsets within its 16 uV step), calibrate runs with a charge tolerance of 0.1 pC and
    device bypass (Vod within 0.035 mV of the default settings in the checked run), and CI runs both
    configurations at once: 19.0 minutes, with the longest calibrate run at 7.4 minutes.
+
+The array sweep at its bound
+   After the model, logic and guard benches joined the whole IP's configuration, a CI run on a clean
+   clone passed in 26.7 minutes, but array_steps at ff_hot took 9.94 minutes of its 10. Alone, a
+   copy of the same deck used 3.2 minutes of CPU. Both configurations start one run per core, and the
+   model benches start up to three ngspice runs each, so the three array sweeps, which can only
+   start after the array's extraction, shared the cores with three times their number of runs.
+   ``.ci/run`` now runs the whole IP's configuration at nice 10, so the array's runs take the cores
+   they need and the whole IP's runs fill the rest.

@@ -1,7 +1,7 @@
 // Real-number model of the abbcal_subdrive driver and its two window comparators.
 //
 // The source current at a code is the main source plus the selected bits, each measured at the
-// corner and scaled by Iref, the load and the supply. Vod is that current in the load beside the
+// corner and scaled by Iref, the load and the supply, less a loss for every pair of selected bits. Vod is that current in the load beside the
 // sense pair. Each comparator compares Vod, as it stands at smp, with its window edge plus its
 // offset, and the controller (rtl/abbcal_ctrl.sv, instantiated by the testbench) steps the code.
 //
@@ -12,9 +12,16 @@
 //   i_main_48, _53       main source, code 0, at 48 and 53 ohm (A) driver op, Iref 100 uA
 //   i_bit<k>_48, _53     bit k alone, less code 0 (A)               driver op, Iref 100 uA
 //   s_main, s_bit<k>     supply slope of each share (1/V)           driver op at a second supply
+//   g_main_90, _110,     each share at Iref 90 and 110 uA over     driver op at 90 and 110 uA,
+//   g_bit<k>_90, _110      its value at 100 uA, 50 ohm               50 ohm
+//   s_main_90, _110,     supply slope of each share at 90 and      driver op at 90 and 110 uA at
+//   s_bit<k>_90, _110      110 uA (1/V)                              a second supply
 //   k63_48, _53,         loss per product of two bits' currents    driver op at codes 63 and 127
 //   k127_48, _53           (1/A), at codes 63 and 127
-//   s_k63, s_k127        their supply slopes (1/A/V)                driver op at a second supply
+//   k63_90, _110,        the same at Iref 90 and 110 uA, 50 ohm    driver op at 90 and 110 uA
+//   k127_90, _110
+//   s_k63, s_k127        their supply slopes (1/A/V), at 90, 100   driver op at a second supply
+//   (and _90, _110)        and 110 uA
 //   r_sense              one sense resistor (ohm)                   sense_res op
 //   os_hi, os_lo         comparator offsets from Vref+, Vref- (V)   comparator flip search
 //   residue_up, _down    Vod at smp less settled, after a step (V)  driver transient, 63 to 64 and back
@@ -39,9 +46,11 @@ module abbcal_model (
   real vdd_corner = 1.8;
   real i_main_48 = 0.0, i_main_53 = 0.0;
   real i_bit_48[7], i_bit_53[7];
-  real s_main = 0.0;
-  real s_bit[7];
+  real s_main = 0.0, g_main_90 = 0.9, g_main_110 = 1.1, s_main_90 = 0.0, s_main_110 = 0.0;
+  real s_bit[7], g_bit_90[7], g_bit_110[7], s_bit_90[7], s_bit_110[7];
   real k63_48 = 0.0, k63_53 = 0.0, k127_48 = 0.0, k127_53 = 0.0, s_k63 = 0.0, s_k127 = 0.0;
+  real k63_90 = 0.0, k63_110 = 0.0, k127_90 = 0.0, k127_110 = 0.0;
+  real s_k63_90 = 0.0, s_k63_110 = 0.0, s_k127_90 = 0.0, s_k127_110 = 0.0;
   real r_sense = 1e12;
   real os_hi = 0.0, os_lo = 0.0;
   real residue_up = 0.0, residue_down = 0.0;
@@ -55,7 +64,7 @@ module abbcal_model (
   real vod_sampled = 0.0;
 
   // parameter file
-  localparam int PARAMETERS = 37;
+  localparam int PARAMETERS = 77;
 
   initial begin
     string path, line, name;
@@ -67,6 +76,10 @@ module abbcal_model (
       i_bit_48[k] = 0.0;
       i_bit_53[k] = 0.0;
       s_bit[k] = 0.0;
+      g_bit_90[k] = 0.9;
+      g_bit_110[k] = 1.1;
+      s_bit_90[k] = 0.0;
+      s_bit_110[k] = 0.0;
       bit_error[k] = 1.0;
     end
 
@@ -90,6 +103,10 @@ module abbcal_model (
     else if (name == "i_main_48") i_main_48 = value;
     else if (name == "i_main_53") i_main_53 = value;
     else if (name == "s_main") s_main = value;
+    else if (name == "g_main_90") g_main_90 = value;
+    else if (name == "g_main_110") g_main_110 = value;
+    else if (name == "s_main_90") s_main_90 = value;
+    else if (name == "s_main_110") s_main_110 = value;
     else if (name == "r_sense") r_sense = value;
     else if (name == "k63_48") k63_48 = value;
     else if (name == "k63_53") k63_53 = value;
@@ -97,6 +114,14 @@ module abbcal_model (
     else if (name == "k127_53") k127_53 = value;
     else if (name == "s_k63") s_k63 = value;
     else if (name == "s_k127") s_k127 = value;
+    else if (name == "k63_90") k63_90 = value;
+    else if (name == "k63_110") k63_110 = value;
+    else if (name == "k127_90") k127_90 = value;
+    else if (name == "k127_110") k127_110 = value;
+    else if (name == "s_k63_90") s_k63_90 = value;
+    else if (name == "s_k63_110") s_k63_110 = value;
+    else if (name == "s_k127_90") s_k127_90 = value;
+    else if (name == "s_k127_110") s_k127_110 = value;
     else if (name == "os_hi") os_hi = value;
     else if (name == "os_lo") os_lo = value;
     else if (name == "residue_up") residue_up = value;
@@ -107,6 +132,10 @@ module abbcal_model (
         if (name == $sformatf("i_bit%0d_48", k)) i_bit_48[k] = value;
         else if (name == $sformatf("i_bit%0d_53", k)) i_bit_53[k] = value;
         else if (name == $sformatf("s_bit%0d", k)) s_bit[k] = value;
+        else if (name == $sformatf("g_bit%0d_90", k)) g_bit_90[k] = value;
+        else if (name == $sformatf("g_bit%0d_110", k)) g_bit_110[k] = value;
+        else if (name == $sformatf("s_bit%0d_90", k)) s_bit_90[k] = value;
+        else if (name == $sformatf("s_bit%0d_110", k)) s_bit_110[k] = value;
         else continue;
         return 1;
       end
@@ -131,20 +160,31 @@ module abbcal_model (
     bit_error[k] = factor;
   endtask
 
+  // A figure read at Iref 90, 100 and 110 uA, taken at iref along straight lines through them.
+  function automatic real along_iref(input real at_90, input real at_100, input real at_110);
+    if (iref <= IREF_NOMINAL) return at_100 + (at_100 - at_90) * (iref - IREF_NOMINAL) / 10e-6;
+    return at_100 + (at_110 - at_100) * (iref - IREF_NOMINAL) / 10e-6;
+  endfunction
+
   // Source current and Vod. Each bit is measured alone, so the pairs of selected bits lose what
   // the higher vsrc takes from them when they are on together. The loss per pair is read at code
   // 63 and at code 127: it holds its code-63 value up to that share of the whole trim current and
-  // rises in proportion to the share from there to code 127.
+  // rises in proportion to the share from there to code 127. Iref is not taken as a plain factor,
+  // because at the low supply the units' headroom costs more current at a higher Iref.
   function automatic real current(input logic [6:0] at_code);
     real share, dv, main, bit_current, trim, squares, full, low_share, trim_share, k63, k127, k_pair;
+    real k63_50, k127_50;
     share = (rload - 48.0) / 5.0;
     dv = vdd - vdd_corner;
-    main = (i_main_48 + share * (i_main_53 - i_main_48)) * (1.0 + s_main * dv);
+    main = (i_main_48 + share * (i_main_53 - i_main_48)) * along_iref(g_main_90, 1.0, g_main_110)
+           * (1.0 + along_iref(s_main_90, s_main, s_main_110) * dv);
     trim = 0.0;
     squares = 0.0;
     full = 0.0;
     for (int k = 0; k < 7; k++) begin
-      bit_current = (i_bit_48[k] + share * (i_bit_53[k] - i_bit_48[k])) * bit_error[k] * (1.0 + s_bit[k] * dv);
+      bit_current = (i_bit_48[k] + share * (i_bit_53[k] - i_bit_48[k])) * bit_error[k]
+                    * along_iref(g_bit_90[k], 1.0, g_bit_110[k])
+                    * (1.0 + along_iref(s_bit_90[k], s_bit[k], s_bit_110[k]) * dv);
       full += bit_current;
       if (at_code[k]) begin
         trim += bit_current;
@@ -152,11 +192,15 @@ module abbcal_model (
       end
       if (k == 6) low_share = (full - bit_current) / full;
     end
-    k63 = k63_48 + share * (k63_53 - k63_48) + s_k63 * dv;
-    k127 = k127_48 + share * (k127_53 - k127_48) + s_k127 * dv;
+    k63_50 = k63_48 + 0.4 * (k63_53 - k63_48);
+    k127_50 = k127_48 + 0.4 * (k127_53 - k127_48);
+    k63 = k63_48 + share * (k63_53 - k63_48) + along_iref(k63_90 - k63_50, 0.0, k63_110 - k63_50)
+          + along_iref(s_k63_90, s_k63, s_k63_110) * dv;
+    k127 = k127_48 + share * (k127_53 - k127_48) + along_iref(k127_90 - k127_50, 0.0, k127_110 - k127_50)
+           + along_iref(s_k127_90, s_k127, s_k127_110) * dv;
     trim_share = trim / full;
     k_pair = trim_share <= low_share ? k63 : k63 + (k127 - k63) * (trim_share - low_share) / (1.0 - low_share);
-    return (main + trim - k_pair * (trim * trim - squares)) * iref / IREF_NOMINAL;
+    return main + trim - k_pair * (trim * trim - squares);
   endfunction
 
   function automatic real vod(input logic [6:0] at_code);

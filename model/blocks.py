@@ -14,6 +14,7 @@ import measure  # noqa: E402
 
 BASIS = sorted([0] + [2 ** bit for bit in range(7)] + [63, 127])
 LOADS = (48, 53)
+OTHER_IREFS = (90, 110)
 TEST_CHARGE = 1e-12
 
 # Driver transient: code 63 from the operating point, 64 at STEP_UP, 63 again at STEP_DOWN, and a
@@ -98,11 +99,11 @@ coutn outn 0 2p
 """
 
 
-def driver_dc_deck(at, rload, supply):
-    """Source current at each basis code, at one load and supply."""
+def driver_dc_deck(at, rload, supply, iref="100u"):
+    """Source current at each basis code, at one load, supply and Iref."""
     codes = " ".join(str(code) for code in BASIS)
     return (head("model block run: driver source current at the basis codes", at)
-            + f".param code=0 supply={supply} iref=100u rload={rload}\n" + SUPPLIES + STATIC_CODE + DRIVER + f"""
+            + f".param code=0 supply={supply} iref={iref} rload={rload}\n" + SUPPLIES + STATIC_CODE + DRIVER + f"""
 .control
 set num_threads=1
 foreach code {codes}
@@ -309,12 +310,31 @@ def bit_currents(currents):
     return main, bits, {code: coefficient(code) for code in (63, 127)}
 
 
+def iref_figures(main_100, bits_100, planes, span):
+    """Each share at the other Irefs (50 ohm) over its value at 100 uA, its supply slope there over
+    the supply span, and the pair loss coefficients there. planes maps each Iref in uA to the
+    bit_currents of its runs at the corner's supply and at the second supply."""
+    values = {}
+    for iref, ((main, bits, pairs), (main_far, bits_far, pairs_far)) in planes.items():
+        values[f"g_main_{iref}"] = main / main_100
+        values[f"s_main_{iref}"] = (main_far / main - 1) / span
+        for bit in range(7):
+            values[f"g_bit{bit}_{iref}"] = bits[bit] / bits_100[bit]
+            values[f"s_bit{bit}_{iref}"] = (bits_far[bit] / bits[bit] - 1) / span
+        for code in (63, 127):
+            values[f"k{code}_{iref}"] = pairs[code]
+            values[f"s_k{code}_{iref}"] = (pairs_far[code] - pairs[code]) / span
+    return values
+
+
 def parameters(at, logs, folder):
     """The model's parameters from the logs of the block runs."""
     supply = second_supply(at["block_vdd"])
     main_48, bits_48, pairs_48 = bit_currents(parse_currents(logs["driver_48"]))
     main_53, bits_53, pairs_53 = bit_currents(parse_currents(logs["driver_53"]))
     main_far, bits_far, pairs_far = bit_currents(parse_currents(logs["driver_supply"]))
+    planes = {iref: (bit_currents(parse_currents(logs[f"driver_{iref}u"])),
+                     bit_currents(parse_currents(logs[f"driver_supply_{iref}u"]))) for iref in OTHER_IREFS}
     comparator = parse_comparator(logs["comparator"])
 
     def at_50(at_48, at_53):
@@ -342,6 +362,9 @@ def parameters(at, logs, folder):
         values[f"i_bit{bit}_48"] = bits_48[bit]
         values[f"i_bit{bit}_53"] = bits_53[bit]
         values[f"s_bit{bit}"] = slope(bits_far[bit], bits_48[bit], bits_53[bit])
+
+    values.update(iref_figures(at_50(main_48, main_53), [at_50(bits_48[bit], bits_53[bit]) for bit in range(7)],
+                               planes, supply - at["block_vdd"]))
     values.update(tran_figures(Path(folder) / "driver_tran", comparator["smp_delay"],
                                comparator["q_outp"], comparator["q_outn"]))
     return values
@@ -353,6 +376,9 @@ def parameter_decks(at):
         "driver_48": driver_dc_deck(at, 48, "{vdd}"),
         "driver_53": driver_dc_deck(at, 53, "{vdd}"),
         "driver_supply": driver_dc_deck(at, 50, second_supply(at["block_vdd"])),
+        **{f"driver_{iref}u": driver_dc_deck(at, 50, "{vdd}", f"{iref}u") for iref in OTHER_IREFS},
+        **{f"driver_supply_{iref}u": driver_dc_deck(at, 50, second_supply(at["block_vdd"]), f"{iref}u")
+           for iref in OTHER_IREFS},
         "sense": sense_deck(at),
         "comparator": comparator_deck(at),
         "driver_tran": driver_tran_deck(at),

@@ -1,5 +1,6 @@
 """The model benches' figures and readers, on inputs with known answers."""
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -129,6 +130,25 @@ def test_bit_currents_from_the_basis_codes():
     assert interaction[63] == pytest.approx(0.5) and interaction[127] == pytest.approx(2.0)
 
 
+def test_iref_figures_keep_each_plane_apart():
+    # At 90 uA the main source gives 92 % of its 100 uA value and loses 3.6 % at the second supply,
+    # 0.36 V below (10 %/V); at 110 uA 108 % and 1.8 % (5 %/V). Bit k gives 89 and 111 %.
+    bits_100 = [40e-6 * 2 ** bit for bit in range(7)]
+    planes = {}
+    for iref, gain, loss, bit_gain in ((90, 0.92, 0.036, 0.89), (110, 1.08, 0.018, 1.11)):
+        bits = [bit_gain * value for value in bits_100]
+        planes[iref] = ((8e-3 * gain, bits, {63: 1.0, 127: 2.0}),
+                        (8e-3 * gain * (1 - loss), [value * (1 - loss / 2) for value in bits], {63: 1.5, 127: 1.0}))
+    found = blocks.iref_figures(8e-3, bits_100, planes, -0.36)
+    assert found["g_main_90"] == pytest.approx(0.92) and found["g_main_110"] == pytest.approx(1.08)
+    assert found["s_main_90"] == pytest.approx(0.1) and found["s_main_110"] == pytest.approx(0.05)
+    assert found["g_bit6_90"] == pytest.approx(0.89) and found["g_bit0_110"] == pytest.approx(1.11)
+    assert found["s_bit3_90"] == pytest.approx(0.05) and found["s_bit3_110"] == pytest.approx(0.025)
+    assert found["k63_90"] == pytest.approx(1.0) and found["s_k63_90"] == pytest.approx(-0.5 / 0.36)
+    assert found["k127_110"] == pytest.approx(2.0) and found["s_k127_110"] == pytest.approx(1.0 / 0.36)
+    assert len(found) == 2 * (2 + 14 + 4)
+
+
 def test_currents_need_every_basis_code():
     log = "\n".join(f"current {code} 0.008" for code in blocks.BASIS)
     assert blocks.parse_currents(log)[64] == 0.008 and blocks.parse_currents(log)[63] == 0.008
@@ -208,9 +228,13 @@ def test_logic_results():
 def model_params(tmp_path, **changes):
     values = {"vdd_corner": 1.8, "i_main_48": 8e-3, "i_main_53": 8e-3, "s_main": 0.0, "r_sense": 1e9,
               "k63_48": 0.0, "k63_53": 0.0, "k127_48": 0.0, "k127_53": 0.0, "s_k63": 0.0, "s_k127": 0.0,
-              "os_hi": 0.0, "os_lo": 0.0, "residue_up": 0.0, "residue_down": 0.0, "kick": 0.0}
+              "os_hi": 0.0, "os_lo": 0.0, "residue_up": 0.0, "residue_down": 0.0, "kick": 0.0,
+              "g_main_90": 0.9, "g_main_110": 1.1, "s_main_90": 0.0, "s_main_110": 0.0}
     for bit in range(7):
-        values.update({f"i_bit{bit}_48": 40e-6 * 2 ** bit, f"i_bit{bit}_53": 40e-6 * 2 ** bit, f"s_bit{bit}": 0.0})
+        values.update({f"i_bit{bit}_48": 40e-6 * 2 ** bit, f"i_bit{bit}_53": 40e-6 * 2 ** bit, f"s_bit{bit}": 0.0,
+                       f"g_bit{bit}_90": 0.9, f"g_bit{bit}_110": 1.1, f"s_bit{bit}_90": 0.0, f"s_bit{bit}_110": 0.0})
+    for code in (63, 127):
+        values.update({f"k{code}_90": 0.0, f"k{code}_110": 0.0, f"s_k{code}_90": 0.0, f"s_k{code}_110": 0.0})
     values.update(changes)
     path = tmp_path / "params.txt"
     path.write_text("".join(f"{name} {value}\n" for name, value in values.items()))
@@ -256,6 +280,21 @@ def test_model_offsets_and_supply_slope(model_image, tmp_path):
     run = figures.parse_run(calibrate(model_image, params, "+start=0", "+vdd=1.62").stdout, ["code_final", "vod_mv"])
     assert run["vod_mv"] == pytest.approx(400 * (1 - 0.018) + 2 * run["code_final"], abs=1e-4)
     assert run["code_final"] == 53
+
+
+@pytest.mark.parametrize("iref, main_gain, main_slope", [(90e-6, 0.92, 0.1), (110e-6, 1.08, 0.0)])
+def test_model_takes_iref_gain_and_slope_at_each_end(model_image, tmp_path, iref, main_gain, main_slope):
+    # The main source gives 92 % of its 100 uA current at 90 uA and 108 % at 110 uA, and its supply
+    # slope is 10 %/V at 90 uA only. At 1.62 V the main source reads 8 mA x gain x (1 - slope x 0.18)
+    # and each code 40 uA x Iref / 100 uA; the walk up stops at the first code at or above 497 mV.
+    params = model_params(tmp_path, g_main_90=0.92, g_main_110=1.08, s_main_90=0.1)
+    run = figures.parse_run(calibrate(model_image, params, "+start=0", f"+iref={iref}", "+vdd=1.62").stdout,
+                            ["code_final", "vod_mv"])
+    main_mv = 400 * main_gain * (1 - main_slope * 0.18)
+    step_mv = 2 * iref / 100e-6
+    code = math.ceil((497 - main_mv) / step_mv)
+    assert run["code_final"] == code
+    assert run["vod_mv"] == pytest.approx(main_mv + step_mv * code, abs=1e-4)
 
 
 def test_model_refuses_a_garbled_or_short_parameter_file(model_image, tmp_path):
@@ -304,12 +343,14 @@ def test_model_interaction_takes_pairs_of_bits(model_image, tmp_path, low, high)
     # A loss per pair of 20 /A takes 2 x 40u x 80u x 20 = 0.128 uA from code 3 at 100 uA. At 80 uA
     # the loop stops above code 63, and the end code reads its linear Vod less the loss of its own
     # pairs, with the coefficient between its values at codes 63 and 127 by the share of the whole
-    # trim current, so that swapping them shows.
-    params = model_params(tmp_path, k63_48=low, k63_53=low, k127_48=high, k127_53=high)
+    # trim current, so that swapping them shows. Every current scales with Iref, so each pair's
+    # product takes its square.
+    params = model_params(tmp_path, k63_48=low, k63_53=low, k127_48=high, k127_53=high,
+                          k63_90=low, k63_110=low, k127_90=high, k127_110=high)
     run = figures.parse_run(calibrate(model_image, params, "+start=127", "+iref=80e-6").stdout,
                             ["code_final", "vod_mv"])
     code = int(run["code_final"])
     bits = [40e-6 * 2 ** bit for bit in range(7) if code >> bit & 1]
     loss = interaction_loss(code, low, high)
     assert code > 63 and loss > 2e-6
-    assert run["vod_mv"] == pytest.approx(1e3 * (8e-3 + sum(bits) - loss) * 0.8 * 50, abs=1e-4)
+    assert run["vod_mv"] == pytest.approx(1e3 * (0.8 * (8e-3 + sum(bits)) - 0.64 * loss) * 50, abs=1e-4)
