@@ -217,7 +217,7 @@ which read the drawn array and the plan's sections on the model, the logic and t
        (an ideal current source in place of the main source and array; the sink gate held by a large
        capacitor): each alone removed most of the shortfall, and each of the first tries (a skewed
        predriver, a cascode alone) stayed below 99 %. Three changes together: a selected switch's
-       gate sits at vcas from gate_bus (a diode of five W 1 L 1.5 lvt fingers at 50 uA, with 17 pF
+       gate sits at vcas from gate_bus (a diode of five W 1 L 1.5 lvt fingers at 50 uA, with 12.3 pF
        to VDD) instead of VSS, so the unit switches and the main source's switch copies cascode the
        drains and vsrc holds 9.7 pF apart from the bridge (an ac probe of the top level at tt,
        outside CI); the sink's Miller capacitance comes from OUTP and OUTN (two 27 x 27 um MIM

@@ -31,19 +31,19 @@ Run of the working tree on commit c6e60f0 with the bench's code lines at vcas th
 buffer, the only change to what runs being that of ``scripts/array_rails.py`` committed with this
 record (``make array-rails``), rc-extracted layout, all 127 units on:
 
-============  ==============  =============  ==============
-Figure        tt              ss_cold        ff_hot
-============  ==============  =============  ==============
-Array current 5.583 mA        5.454 mA       5.684 mA
-Largest drop  1.272 mV        1.242 mV       1.295 mV
-Bit 0         -0.0067 mV      -0.0066 mV     -0.0069 mV
-Bit 1         -0.0016 mV      -0.0016 mV     -0.0017 mV
-Bit 2         -0.0007 mV      -0.0007 mV     -0.0008 mV
-Bit 3         +0.0000 mV      +0.0000 mV     +0.0001 mV
-Bit 4         -0.0007 mV      -0.0007 mV     -0.0007 mV
-Bit 5         +0.0010 mV      +0.0010 mV     +0.0010 mV
-Bit 6         -0.0001 mV      -0.0001 mV     -0.0001 mV
-============  ==============  =============  ==============
+==============  ==============  =============  ==============
+Figure          tt              ss_cold        ff_hot
+==============  ==============  =============  ==============
+Array current   5.583 mA        5.454 mA       5.684 mA
+Largest drop    1.272 mV        1.242 mV       1.295 mV
+Bit 0           -0.0067 mV      -0.0066 mV     -0.0069 mV
+Bit 1           -0.0016 mV      -0.0016 mV     -0.0017 mV
+Bit 2           -0.0007 mV      -0.0007 mV     -0.0008 mV
+Bit 3           +0.0000 mV      +0.0000 mV     +0.0001 mV
+Bit 4           -0.0007 mV      -0.0007 mV     -0.0007 mV
+Bit 5           +0.0010 mV      +0.0010 mV     +0.0010 mV
+Bit 6           -0.0001 mV      -0.0001 mV     -0.0001 mV
+==============  ==============  =============  ==============
 
 The bit rows give the mean VDD at that bit's sources less the mean at all other units. The worst is
 bit 0, the single unit beside the centre, at 6.9 uV, under a seventh of the 0.05 mV budget. The

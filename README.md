@@ -30,49 +30,96 @@ the reference subtracted on one comparator input.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit c6e60f0 (2026-12-24), that is
-from one `signoff run signoff/abbcal.toml` and one `signoff run signoff/trim_array.toml`. No figure
-comes from the model, which is not written yet.
+Every figure below comes from `.ci/run` on a clean clone of commit 165015f (2026-12-25), that is
+from one `signoff run signoff/abbcal.toml` and one `signoff run signoff/trim_array.toml`, both
+SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) adds typical values and the crossings.
 
-The whole-IP benches (calibrate, code_sweep, transmit, drift, cmfb_loop) simulate the drawn trim
-array extracted from its layout with its wiring capacitance, with the parallel fingers merged; the
-other cells are xschem schematics, the code lines are kit standard cells, and the controller runs in
-Icarus through d_cosim in calibrate. signoff prints these rows as met "on the schematic", because
-the other cells have no layout. The comparator rows (offsets, comp_phase_margin) simulate
-schematics only. The worst value over tt, ss_cold and ff_hot is given.
+The whole-IP benches (calibrate, code_sweep, transmit, drift, cmfb_loop, step_residue,
+comp_timing) simulate the drawn trim array extracted from its layout with its wiring capacitance,
+with the parallel fingers merged; the other cells are xschem schematics, the code lines are kit
+standard cells, and the controller runs in Icarus through d_cosim in calibrate. signoff prints these
+rows as met "on the schematic", because the other cells have no layout. The comparator rows
+(offsets, comp_phase_margin, decision_lead) simulate schematics only. The model rows come from the
+real-number model (`model/abbcal_model.sv`) with its parameters from its own block runs at the same
+corner, against two transistor runs of the whole loop for model_code and model_vod. The worst value
+over tt, ss_cold and ff_hot is given.
 
-| Row | Limit | Worst | Where | Array |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Calibrated Vod, typical, whole loop (cal_vod_typ) | 495 to 505 mV | 498.76 mV | tt, code 0 start, code 63 after 71 clocks | extracted |
-| Calibrated Vod from code 0, Iref -10 %, 48 ohm (cal_vod_up) | 495 to 505 mV | 497.90 mV | ff_hot | extracted |
-| Calibrated Vod from code 127, Iref +10 %, 53 ohm (cal_vod_down) | 495 to 505 mV | 501.81 mV | ss_cold | extracted |
+| Calibrated Vod, typical, whole loop (cal_vod_typ) | 495 to 505 mV | 498.75 mV | tt, code 0 start, code 63 after 71 clocks | extracted |
+| Calibrated Vod from code 0, Iref -10 %, 48 ohm (cal_vod_up) | 495 to 505 mV | 497.93 mV | ss_cold | extracted |
+| Calibrated Vod from code 127, Iref +10 %, 53 ohm (cal_vod_down) | 495 to 505 mV | 501.83 mV | ss_cold | extracted |
 | Settling from code 0 (settle_up) | 140 clocks | 111 | ss_cold | extracted |
 | Settling from code 127 (settle_down) | 140 clocks | 107 | ff_hot | extracted |
 | Vod at code 0, Iref +10 %, 53 ohm (range_low) | 500 mV at most | 428.9 mV | ff_hot | extracted |
 | Vod at code 127, Iref -10 %, 48 ohm (range_high) | 500 mV at least | 542.3 mV | ss_cold | extracted |
 | Smallest step (step_min) | 0.32 % at least | 0.416 % | ss_cold | extracted |
 | Largest step (step_max) | 0.55 % at most | 0.446 % | ff_hot | extracted |
-| Steps with mismatch, 10 samples (step_min_mismatch, step_max_mismatch) | 0.32 to 0.55 % | 0.425 to 0.475 % | tt | extracted |
-| Comparator residual offset, mean and 3 sigma of 30 samples (offset_upper, offset_lower) | 1.5 mV | -0.51 and -0.54 mV | ss_cold | none |
+| Steps with mismatch, 10 samples (step_min_mismatch, step_max_mismatch) | 0.32 to 0.55 % | 0.425 to 0.476 % | tt | extracted |
+| Comparator residual offset, mean and 3 sigma of 30 samples (offset_upper, offset_lower) | 1.5 mV | -0.51 and -0.54 mV | ss_cold | schematic |
 | Output transition 20 to 80 %, PRBS7 (transition) | 500 ps | 229 ps | ff_hot | extracted |
 | Supply current apart from the load, PRBS7 (supply_current) | 3 mA | 2.10 mA | tt | extracted |
 | Common-mode loop phase margin (cmfb_phase_margin) | 45 degrees | 87.96 degrees | ff_hot | extracted |
-| Comparator phase-I buffer phase margin (comp_phase_margin) | 45 degrees | 73.5 degrees | ff_hot | none |
+| Comparator phase-I buffer phase margin (comp_phase_margin) | 45 degrees | 73.5 degrees | ff_hot | schematic |
+| Final code, model against transistors (model_code) | 1 step | 0 steps | every corner | model and extracted |
+| Calibrated Vod, model against transistors (model_vod) | 0.6 % | 0.03 % | ss_cold | model and extracted |
+| Model yield within 1 %, lower 95 % bound of 10,000 parts (model_yield, stretch) | 99.9 % | 99.97 % (no part missed) | every corner | model |
+| Self-checking logic bench around the model (logic_bench) | 0 failures | 0 | Icarus | model and RTL |
+| Outputs unknown after reset (logic_reset) | 0 | 0 | Icarus | model and RTL |
+| Routing violations, stock OpenROAD flow (logic_route) | 0 | 0 | sky130hd | routed |
+| Worst setup and hold slack, slow and fast, 5 % derate (logic_slack) | 0 ns at least | 0.168 ns | sky130hd | routed |
 | Drift over -40 to 85 C without recalibration (drift, stretch) | 1.5 % | -2.28 % (missed) | ff_hot, read at -40 C | extracted |
-| Least bit-end Vod in PRBS7 as a share of the long-run Vod (eye_level, project stretch row) | 99 % at least | 99.14 % | ss_cold | extracted |
+
+The project's own rows, which the specification does not hold:
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Least bit-end Vod in PRBS7 as a share of the long-run Vod (eye_level, stretch) | 99 % at least | 99.14 % | ss_cold | extracted |
+| Vod residue at smp after a code step (residue_at_smp) | 0.2 mV | 0.052 mV | tt | extracted |
+| Comparator kick left in Vod at smp (kick_at_smp) | 0.1 mV | 0.0006 mV | ss_cold | extracted |
+| Common-mode move from the end of phase I to smp (cm_move_at_smp) | 0.1 mV | 0.0004 mV | ss_cold | extracted |
+| Comparator decision lead over smp (decision_lead) | 100 ns at least | 193.0 ns | ff_hot | schematic |
+| Both transistor loops of model_agreement end with done (model_loop_done) | 1 | 1 | every corner | extracted |
+| Calibrated Vod of the model at nominal conditions (model_vod_nominal) | 495 to 505 mV | 497.31 mV | ff_hot | model |
+| Parts whose every step lies within 0.32 to 0.55 % (model_step_yield, stretch) | 99.9 % at least | 99.98 % | tt | model |
+| Logic bench on the routed netlist with the kit's cell models (logic_gates) | 0 failures | 0 | sky130hd | routed |
 
 The trim array alone (`signoff/trim_array.toml`, the layout extracted with resistance and
 capacitance): DRC clean in Magic and KLayout (signoff runs no antenna rules, and density rules
-only on cells marked for them, which the array is not), LVS match, and every one of the 127 steps within
-0.32 to 0.55 % at each corner (array_step: 0.4355 to 0.4437 % at tt, 0.4245 to 0.4345 % at ss_cold,
-0.4381 to 0.4449 % at ff_hot). Both planted faults are caught: the sink's Miller capacitors returned
-to VSS (cmfb_phase_margin) and a bit-5 unit's switch left off the vsrc rail (lvs).
+only on cells marked for them, which the array is not; `make antenna` records Magic's antenna
+check), LVS match, and every one of the 127 steps within 0.32 to 0.55 % at each corner
+(array_step: 0.4355 to 0.4437 % at tt, 0.4245 to 0.4345 % at ss_cold, 0.4381 to 0.4449 % at
+ff_hot). The four planted faults are caught: the sink's Miller capacitors returned to VSS
+(cmfb_phase_margin, 13.1 degrees), a bit-5 unit's switch left off the vsrc rail (lvs), the code
+lines of bits 4 and 5 swapped in the top level (model_code, 11 to 15 steps) and the code wrapping
+from 127 to 0 in the controller (logic_bench, 3 failures).
 
-The model rows, the logic bench and flow rows and the stretch yield row are not measured yet. They
-stand in `signoff/pending` with the parts that are not built (the model, the logic bench and flow,
-and two planted faults), beside the missed drift stretch row. A stretch row gates nothing. The drift
-bench finds the code by a static search at the corner's own temperature, without the comparators,
-and reads Vod at both ends of the temperature range.
+Two stretch rows stay open in `signoff/pending`, and a stretch row gates nothing. The drift row
+misses at ff_hot, and eye_level, met at the CI corners, misses at the two crossings at 1.62 V and
+85 C (98.12 and 98.18 %, `doc/crossings.rst`). The drift bench finds the code by a static search
+at the corner's own temperature, without the comparators, and reads Vod at both ends of the
+temperature range.
+
+The CI run's simulations, from the run folders of the same CI run. A run holds one of its
+configuration's cores for its wall time, and both configurations run at once with a core each
+per physical core, so these minutes read up to twice the CPU time that the runs used. The model
+benches run up to three ngspice processes in a run.
+
+| Bench | Runs | Run-minutes | Longest run (minutes) |
+|---|---|---|---|
+| calibrate | 7 | 35.6 | 5.58 |
+| comp_offset | 90 | 23.5 | 0.37 |
+| code_sweep | 19 | 18.8 | 1.68 |
+| array_steps (trim_array) | 3 | 18.8 | 6.66 |
+| model_yield | 3 | 15.1 | 5.25 |
+| model_agreement | 3 | 10.5 | 3.68 |
+| transmit | 3 | 5.4 | 1.88 |
+| comp_timing | 3 | 4.9 | 1.73 |
+| step_residue | 3 | 3.1 | 1.10 |
+| logic_flow | 1 | 2.6 | 2.56 |
+| drift, comp_decision, cmfb_loop, logic_sim, comp_loop | 22 | 2.1 | 0.37 |
+| fault code_lines_4_5_swapped (model_agreement at three corners) | 3 | 4.9 | 4.89 |
+| faults sink_miller_to_vss, trim_array_vsrc_open, code_wraps_at_127 | | 1.9 | 0.96 |
 
 ## Use
 
@@ -84,8 +131,9 @@ A calibration at the typical corner from code 0 with nominal Iref and load print
 make calibrate
 ```
 
-The tests (the controller against a window plant, the bench measurements on signals with known
-answers, the trim array generator and the netlist merge):
+The tests (the controller against a window plant, the bench measurements and the model's and
+flow's figure readers on inputs with known answers, the trim array generator and the netlist
+merge):
 
 ```
 make test
@@ -93,19 +141,33 @@ make test
 
 `make all` netlists the leaf cells, compiles the controller for d_cosim, draws the trim array in
 Magic (`make layout`, into `build/layout/`) and extracts it with capacitance for the whole-IP benches
-(`make merged`). `make array-rails` measures the mean VDD of each bit's units on the rc-extracted
-array, and `make crossings` runs each block's shortest bench at the crossings beyond the CI corners
-(34 minutes on 8 cores). Their results stand as short records in `doc/`: the rails record is
-written from the bench's output, and `make crossings` writes its record itself.
+(`make merged`). The other targets run work outside CI and write short records or plots into
+`doc/`:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings beyond the CI corners, and one model agreement run at ff, 85 C and 1.62 V | `doc/crossings.rst` |
+| `make model-records` | the model's calibration from every start code and its yield draws at tt, ss_cold and ff_hot | `doc/model_records.rst` and its two plots |
+| `make datasheet` | the runs behind the datasheet's plots | `doc/datasheet_*.png`, `doc/datasheet_runs.rst` |
+| `make noise` | the comparator's .noise at tt, ss_cold and ff_hot, without KLU | `doc/comparator_noise.rst` |
+| `make antenna` | Magic's antenna check of the drawn array | `doc/trim_array_antenna.rst` |
+| `make array-rails` | the mean VDD of each bit's units on the rc-extracted array | its figures, for `doc/trim_array_rails.rst` |
+| `make flow`, `make flow-png` | the controller's OpenROAD flow and its picture | `doc/abbcal_ctrl_layout.png` |
+| `make layout-png` | the picture of the drawn array | `doc/trim_array_layout.png` |
+
+On 8 cores the recorded runs took 4.5 minutes (`make model-records`), 4 minutes (`make datasheet`,
+four runs at once), 7 seconds (`make noise`) and 35 minutes (`make crossings`).
+The targets that draw plots install matplotlib with pip.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
-xschem, ngspice with d_cosim, Icarus Verilog, Magic and KLayout and the SKY130 PDK under
-`$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the parts on
-the pending list are open, the verdict is SIGNOFF OPEN. `.ci/run` builds everything from source,
-runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
-On 8 cores the whole CI run of the same clone took 13.8 minutes with both configurations
-running at once, and the longest bench run (calibrate from code 127 at ff_hot, Iref 110 uA,
-53 ohm) 5.3 minutes.
+xschem, ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD with the kit's stock flow under
+`$FLOW_HOME`, Magic, Netgen and KLayout and the SKY130 PDK under `$PDK_ROOT`. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. While a row or part on the pending list is open, the
+verdict is SIGNOFF OPEN. `.ci/run` checks for every tool, builds everything from source, runs the
+tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+On 8 cores the whole CI run took 22.4 minutes on a clean clone with an empty HOME, with both
+configurations running at once, and used 132.6 minutes of CPU (`times` at its end). The longest
+bench run was array_steps at ff_hot, 6.66 minutes, and the longest calibrate run 5.58 minutes.
 
 ## Ports
 
@@ -161,9 +223,9 @@ The source gates hang on a bus driven by a diode at six times Iref (gate_bus), f
 reference mirror through a cascoded copy of Iref and a cascoded 1:6 NMOS mirror. Each code step
 moves one unit's channel charge into that node, and the faster bus leaves at most 0.068 mV of Vod
 error at smp (step_residue), where the first cut left 0.2 to 0.7 mV. The same cell makes vcas, the
-low level of the code lines, with a diode of five W 1 L 1.5 lvt fingers at 50 uA and about 17 pF
-of gate capacitance to VDD: 1.16 V below VDD at tt, 1.26 V at ss_cold and 1.06 V at ff_hot. At tt
-that leaves each unit 0.43 V of Vsd.
+low level of the code lines, with a diode of five W 1 L 1.5 lvt fingers at 50 uA and a gate
+capacitor of 12.3 pF to VDD (tt, an ac run at the vcas bias): 1.16 V below VDD at tt, 1.26 V at
+ss_cold and 1.06 V at ff_hot. At tt that leaves each unit 0.43 V of Vsd.
 
 The common-mode loop uses a weak-inversion nfet_01v8_lvt pair and pole splitting from the outputs
 to the sink gate (two 27 x 27 um MIM capacitors, about 3 pF in all), and crosses unity at 2.2 to
@@ -194,9 +256,29 @@ crossings at 1.62 V and 85 C the row still misses (98.12 and 98.18 %, `doc/cross
 vsrc stands too close to VDD for the switches to work as cascodes, and the case stays on the
 pending list.
 
-The review of the plan and its fixes are in `doc/design_review.rst`, the failures met while the
-design was built in `doc/failures.rst`, the rails of the drawn array in `doc/trim_array_rails.rst`,
-the crossings in `doc/crossings.rst` and the error budget in `doc/error_budget.rst`.
+The real-number model (`model/abbcal_model.sv`) runs around the same `rtl/abbcal_ctrl.sv` in
+Icarus. Its source current is the main source plus the selected bits, each measured at the corner
+at 48 and 53 ohm, less a loss for every pair of selected bits, read at codes 63 and 127. Each share
+has its own gain and supply slope read at Iref 90, 100 and 110 uA, because at 1.62 V a unit with
+less gate drive loses less to its headroom. Vod is that current in the load beside the sense pair,
+and each comparator reads Vod at smp, with the step residue and the kick, against its window edge
+and its offset. model_agreement and model_yield take every parameter from their own block runs at
+the corner, each block driven at its own pins, so a slip in the top level (the planted swap of
+code lines 4 and 5) moves the transistors and not the model. The model's calibration from every
+start code and the yield histogram are in `doc/model_records.rst`.
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd (`flow/run_flow.sh`) with
+CLK and smp as 1 MHz clocks, smp at its worst phase, and a false path only into the wake
+synchroniser. logic_sim runs the self-checking testbench (`model/logic_tb.sv`) around the model
+and the RTL, and logic_flow runs it again on the routed netlist with the kit's cell models.
+
+![Routed controller](doc/abbcal_ctrl_layout.png)
+
+The user's document is `doc/datasheet.rst`. The review of the plan and its fixes are in
+`doc/design_review.rst`, the failures met while the design was built in `doc/failures.rst`, the
+rails of the drawn array in `doc/trim_array_rails.rst`, its antenna check in
+`doc/trim_array_antenna.rst`, the crossings in `doc/crossings.rst`, the comparator noise in
+`doc/comparator_noise.rst` and the error budget in `doc/error_budget.rst`.
 
 ## Layout of the repository
 
@@ -209,6 +291,10 @@ the crossings in `doc/crossings.rst` and the error budget in `doc/error_budget.r
 | `benches/` | ngspice benches named as in the specification's rows |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | controller testbench, script tests, their cases and the planted faults |
+| `model/` | the real-number model, its testbenches, its block runs and the agreement, yield, logic and record scripts |
+| `flow/` | the controller's OpenROAD flow script, constraints, timing reads and layout picture script |
+| `noise/` | the comparator's .noise deck, configuration, run script and record writer |
+| `datasheet/` | the datasheet's extra deck, its configuration and the plot script |
 | `crossings/` | the crossings configuration, its run script and its record writer |
 | `scripts/` | the trim array generator, the netlist merge, the rail measurement and the PRBS7 writer |
-| `doc/` | design review, design failures, records of runs outside CI, error budget, layout picture |
+| `doc/` | datasheet, design review, design failures, records of runs outside CI, error budget, plots and layout pictures |
