@@ -44,7 +44,8 @@ build/layout/trim_array.gds: layout/trim_array.tcl
 	@grep -q '^LAYOUT WRITTEN$$' build/layout/magic.log && test -s $@ || { echo "see build/layout/magic.log"; rm -f $@; exit 1; }
 
 layout-png: build/layout/trim_array.gds
-	LAYOUT=$< PNG=doc/trim_array_layout.png klayout -zz -r layout/trim_array_png.py
+	LAYOUT=$< PNG=doc/trim_array_layout.png SIZE=900x1000 LAYERS="65/20 65/44 66/20 69/20 70/20 72/20" \
+	  klayout -zz -r scripts/layout_png.py
 
 # Extracted trim array with its parallel fingers merged, for the whole-IP benches
 merged: build/merged/trim_array.spice
@@ -83,7 +84,8 @@ $(FLOW_GDS):
 	bash flow/run_flow.sh build/flow
 
 flow-png: $(FLOW_GDS)
-	LAYOUT=$< PNG=doc/abbcal_ctrl_layout.png klayout -zz -r flow/layout_png.py
+	LAYOUT=$< PNG=doc/abbcal_ctrl_layout.png SIZE=800x800 \
+	  LAYERS="67/20 67/44 68/20 68/44 69/20 69/44 70/20 70/44 71/20 71/44 72/20" klayout -zz -r scripts/layout_png.py
 
 # Comparator noise from .noise at tt, ss_cold and ff_hot, run without KLU; writes doc/comparator_noise.rst
 .PHONY: noise

@@ -285,16 +285,16 @@ rails of the drawn array in `doc/trim_array_rails.rst`, its antenna check in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (schematic and symbol), drawn by hand; the trim array is typed out by `scripts/gen_trim_array.py` |
-| `layout/` | the trim array's Magic script, its capacitance-only extraction configuration and its picture script |
+| `layout/` | the trim array's Magic script and its capacitance-only extraction configuration |
 | `spice/abbcal_analog.spice` | hand-written top level |
 | `rtl/` | `abbcal_ctrl.sv` and the d_cosim wrapper |
 | `benches/` | ngspice benches named as in the specification's rows |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | controller testbench, script tests, their cases and the planted faults |
 | `model/` | the real-number model, its testbenches, its block runs and the agreement, yield, logic and record scripts |
-| `flow/` | the controller's OpenROAD flow script, constraints, timing reads and layout picture script |
+| `flow/` | the controller's OpenROAD flow script, constraints and timing reads |
 | `noise/` | the comparator's .noise deck, configuration, run script and record writer |
 | `datasheet/` | the datasheet's extra deck, its configuration and the plot script |
 | `crossings/` | the crossings configuration, its run script and its record writer |
-| `scripts/` | the trim array generator, the netlist merge, the rail measurement and the PRBS7 writer |
+| `scripts/` | the trim array generator, the netlist merge, the rail measurement, the PRBS7 writer and the layout picture script |
 | `doc/` | datasheet, design review, design failures, records of runs outside CI, error budget, plots and layout pictures |
