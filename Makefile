@@ -66,7 +66,7 @@ antenna: build/layout/trim_array.gds layout/antenna.tcl scripts/antenna_record.p
 
 # Mean VDD at each bit's unit sources, from the rc-extracted array
 array-rails: netlists layout
-	signoff sim signoff/trim_array.toml array_rails -j 2
+	signoff sim layout/rails.toml array_rails -j 2
 
 # Blocks at the crossings beyond the CI corners; writes doc/crossings.rst (34 minutes on 8 cores)
 crossings: all

@@ -16,7 +16,8 @@ How it is measured
 ------------------
 
 ``make array-rails`` runs the command bench ``array_rails`` (``scripts/array_rails.py``) through
-``signoff sim`` at tt, ss_cold and ff_hot. It simulates the rc-extracted layout netlist of
+``signoff sim`` at tt, ss_cold and ff_hot, from ``layout/rails.toml``, which adds the bench to the
+array's sign-off configuration outside CI. It simulates the rc-extracted layout netlist of
 ``signoff/trim_array.toml`` (Magic's resistance extraction, 85,789 wire resistors) with every code
 line low at vcas from gate_bus, as the driver holds it, vbp from the reference mirror at 100 uA and
 vsrc held as in ``benches/array_steps.sp``.
@@ -49,7 +50,8 @@ The bit rows give the mean VDD at that bit's sources less the mean at all other 
 bit 0, the single unit beside the centre, at 6.9 uV, under a seventh of the 0.05 mV budget. The
 run of commit fa85fcd, with the switch gates at VSS, gave bit means within 0.1 uV of these and
 about 1 % more array current. Bit 6 on its checkerboard sees the same mean as the rest within
-0.1 uV.
+0.1 uV. The run of commit 3cfbbff, with the met4 jumper on the code_b0 spine, printed the same
+figures to the table's last digit.
 
 The largest drop is from the VDD port to the farthest source. Most of it lies in the trunk between
 the port and the side bars, so it is common to all units. It does not enter the bit means, but it

@@ -285,7 +285,7 @@ rails of the drawn array in `doc/trim_array_rails.rst`, its antenna check in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (schematic and symbol), drawn by hand; the trim array is typed out by `scripts/gen_trim_array.py` |
-| `layout/` | the trim array's Magic script and its capacitance-only extraction configuration |
+| `layout/` | the trim array's Magic script, its antenna check, its capacitance-only extraction configuration and the rails bench's configuration |
 | `spice/abbcal_analog.spice` | hand-written top level |
 | `rtl/` | `abbcal_ctrl.sv` and the d_cosim wrapper |
 | `benches/` | ngspice benches named as in the specification's rows |
