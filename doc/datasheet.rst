@@ -139,8 +139,9 @@ Electrical characteristics
 Min and max are taken over tt, ss_cold and ff_hot in the CI run and over the crossings record
 (ss_hot_low and ff_hot_low at 1.62 V and 85 C, ff_cold_high at 1.98 V and -40 C, and the corners
 that skew the passives against the transistors), typical is tt at 1.8 V and 25 C. The CI run is
-``.ci/run`` on a clean clone of commit 165015f, the crossings record is ``doc/crossings.rst``
-(``make crossings`` on commit 415318f, which differs from it in records only). The source column
+``.ci/run`` on a clean clone of commit 9e745a8, the crossings record is ``doc/crossings.rst``
+(``make crossings`` on commit 415318f, which differs from it in records, docs and the rails
+bench's configuration only). The source column
 says what was simulated: "extracted" is the schematic netlists with the drawn trim array extracted with its wiring
 capacitance in place, "array rc" the drawn array alone extracted with its resistance and
 capacitance, "schematic" the schematic netlists alone and "model" the real-number model with its

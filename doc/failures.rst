@@ -300,5 +300,6 @@ The array sweep at its bound
    model benches start up to three ngspice runs each, so the three array sweeps, which can only
    start after the array's extraction, shared the cores with three times their number of runs.
    ``.ci/run`` now runs the whole IP's configuration at nice 10, so the array's runs take the cores
-   they need and the whole IP's runs fill the rest. The next CI run took 22.4 minutes, and the
-   longest array sweep 6.66 minutes.
+   they need and the whole IP's runs fill the rest. The next two CI runs took 22.4 and 26.0
+   minutes, and their longest array sweeps 6.66 and 7.67 minutes. The sweep still slows with the
+   load beside it, so its margin to the bound stays an item to watch.

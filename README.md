@@ -30,7 +30,7 @@ the reference subtracted on one comparator input.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 165015f (2026-12-25), that is
+Every figure below comes from `.ci/run` on a clean clone of commit 9e745a8 (2026-12-25), that is
 from one `signoff run signoff/abbcal.toml` and one `signoff run signoff/trim_array.toml`, both
 SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) adds typical values and the crossings.
 
@@ -107,19 +107,19 @@ benches run up to three ngspice processes in a run.
 
 | Bench | Runs | Run-minutes | Longest run (minutes) |
 |---|---|---|---|
-| calibrate | 7 | 35.6 | 5.58 |
-| comp_offset | 90 | 23.5 | 0.37 |
-| code_sweep | 19 | 18.8 | 1.68 |
-| array_steps (trim_array) | 3 | 18.8 | 6.66 |
-| model_yield | 3 | 15.1 | 5.25 |
-| model_agreement | 3 | 10.5 | 3.68 |
-| transmit | 3 | 5.4 | 1.88 |
-| comp_timing | 3 | 4.9 | 1.73 |
-| step_residue | 3 | 3.1 | 1.10 |
-| logic_flow | 1 | 2.6 | 2.56 |
-| drift, comp_decision, cmfb_loop, logic_sim, comp_loop | 22 | 2.1 | 0.37 |
-| fault code_lines_4_5_swapped (model_agreement at three corners) | 3 | 4.9 | 4.89 |
-| faults sink_miller_to_vss, trim_array_vsrc_open, code_wraps_at_127 | | 1.9 | 0.96 |
+| calibrate | 7 | 37.6 | 6.05 |
+| code_sweep | 19 | 22.7 | 1.55 |
+| array_steps (trim_array) | 3 | 21.6 | 7.67 |
+| comp_offset | 90 | 21.5 | 0.31 |
+| model_yield | 3 | 17.8 | 6.28 |
+| model_agreement | 3 | 13.4 | 4.66 |
+| transmit | 3 | 7.4 | 2.78 |
+| comp_timing | 3 | 6.0 | 2.16 |
+| step_residue | 3 | 4.2 | 1.61 |
+| logic_flow | 1 | 3.0 | 2.98 |
+| drift, comp_decision, cmfb_loop, logic_sim, comp_loop | 22 | 2.3 | 0.41 |
+| fault code_lines_4_5_swapped (model_agreement at three corners) | 3 | 6.5 | 6.45 |
+| faults sink_miller_to_vss, trim_array_vsrc_open, code_wraps_at_127 | | 1.9 | 1.03 |
 
 ## Use
 
@@ -165,9 +165,12 @@ xschem, ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD with the kit's sto
 verdict, and only SIGNOFF PASS is signed off. While a row or part on the pending list is open, the
 verdict is SIGNOFF OPEN. `.ci/run` checks for every tool, builds everything from source, runs the
 tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
-On 8 cores the whole CI run took 22.4 minutes on a clean clone with an empty HOME, with both
-configurations running at once, and used 132.6 minutes of CPU (`times` at its end). The longest
-bench run was array_steps at ff_hot, 6.66 minutes, and the longest calibrate run 5.58 minutes.
+On 8 cores the whole CI run took 26.0 minutes on a clean clone with an empty HOME, with both
+configurations running at once, and used 151.2 minutes of CPU (`times` at its end). The longest
+bench run was array_steps at ff_hot, 7.67 minutes of its 10, and the longest calibrate run
+6.05 minutes. The CI run before it, on commit 165015f with the same figures, took 22.4 minutes,
+132.6 minutes of CPU and 6.66 minutes for the same array_steps run, so these times vary by about
+15 % from run to run.
 
 ## Ports
 
