@@ -2,12 +2,14 @@ abbcal_subdrive datasheet
 =========================
 
 abbcal_subdrive is a current-mode differential output driver for the pixel-data lanes of an image
-sensor, on SKY130 with the 1.8 V devices. It drives 500 mV across a 50 ohm floating load within
-1 % at 400 Mb/s. A PMOS main source and a 7-bit binary trim of 127 unit sources feed an H-bridge,
-and an NMOS sink under common-mode feedback holds the outputs at VCM. At every wake-up the lane
-stops transmitting and holds OUTP high, and two switched-capacitor auto-zeroed window comparators
-step the trim one code per clock until Vod lies between Vref- (497 mV) and Vref+ (503 mV). The
-trim then holds until the next wake-up.
+sensor, on SKY130 with the 1.8 V devices. It drives 500 mV across a 50 ohm floating load within 1 %
+at 400 Mb/s. The 1 % is the settled level of each polarity. A lone bit after a transition is lower
+at its centre and comes within 1 % of that level only near its end, where the eye_level row reads
+it; at 1.62 V and 85 C it stays short even there. A PMOS main source and a 7-bit binary trim of 127
+unit sources feed an H-bridge, and an NMOS sink under common-mode feedback holds the outputs at VCM.
+At every wake-up the lane stops transmitting and holds OUTP high, and two switched-capacitor
+auto-zeroed window comparators step the trim one code per clock until Vod lies between Vref- (497
+mV) and Vref+ (503 mV). The trim then holds until the next wake-up.
 
 Block diagram
 -------------
@@ -371,12 +373,14 @@ open. Vod drifts by -2.28 % at ff_hot read at -40 C, against 1.5 %, because the 
 off switches at 85 C, up to 83 uA at code 0, vanishes when the part cools. The least bit-end Vod
 in PRBS7 reads 98.12 % at ss_hot_low and 98.18 % at ff_hot_low, against 99 %, because at 1.62 V
 and 85 C the unit switches work in their linear region and no longer cascode the unit drains. A
-calibration at the temperature and supply of use removes both.
+calibration at the temperature of use removes the drift. The eye shortfall at 1.62 V and 85 C
+stays after a calibration there.
 
 Vod at code 63, found at tt, 25 C and 1.8 V, moves from 495.38 mV at -40 C to 501.55 mV at 85 C and
 from 494.26 mV at 1.62 V to 500.92 mV at 1.98 V without recalibration (``make datasheet``,
-vod_conditions at tt, extracted). Below 1.64 V it leaves 495 to 505 mV, so a part calibrated at
-1.8 V must be calibrated again if its supply falls that far.
+vod_conditions at tt, extracted). At tt it leaves 495 to 505 mV below 1.64 V. At fast corners
+and 85 C Vod moves more with the supply, so a part must be calibrated again after its supply
+changes.
 
 Calibration timing
 ------------------

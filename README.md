@@ -2,12 +2,14 @@
 
 abbcal_subdrive is a self-calibrating current-mode differential output driver for the pixel-data
 lanes of an image sensor, on SKY130 with the 1.8 V devices. It holds 500 mV across a 50 ohm floating
-load within 1 % at 400 Mb/s. At every wake-up the lane stops transmitting, holds the bridge with OUTP
-high, and two switched-capacitor auto-zeroed window comparators step a 7-bit binary trim of the
-source current until Vod lies between Vref- (497 mV) and Vref+ (503 mV). The scheme follows "An
-Accurate Current Source with On-Chip Self-Calibration Circuits for Low-Voltage Differential
-Transmitter Drivers" (Zhang, Liu, Jung), sections 2 and 3, with seven trim bits in place of four and
-the reference subtracted on one comparator input.
+load within 1 % at 400 Mb/s. The 1 % is the settled level of each polarity. A lone bit after a
+transition is lower at its centre and comes within 1 % of that level only near its end, where the
+eye_level row reads it; at 1.62 V and 85 C it stays short even there. At every wake-up the lane
+stops transmitting, holds the bridge with OUTP high, and two switched-capacitor auto-zeroed window
+comparators step a 7-bit binary trim of the source current until Vod lies between Vref- (497 mV) and
+Vref+ (503 mV). The scheme follows "An Accurate Current Source with On-Chip Self-Calibration
+Circuits for Low-Voltage Differential Transmitter Drivers" (Zhang, Liu, Jung), sections 2 and 3,
+with seven trim bits in place of four and the reference subtracted on one comparator input.
 
 ```
             VDD
