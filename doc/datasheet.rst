@@ -8,8 +8,8 @@ at its centre and comes within 1 % of that level only near its end, where the ey
 it; at 1.62 V and 85 C it stays short even there. A PMOS main source and a 7-bit binary trim of 127
 unit sources feed an H-bridge, and an NMOS sink under common-mode feedback holds the outputs at VCM.
 At every wake-up the lane stops transmitting and holds OUTP high, and two switched-capacitor
-auto-zeroed window comparators step the trim one code per clock until Vod lies between Vref- (497
-mV) and Vref+ (503 mV). The trim then holds until the next wake-up.
+auto-zeroed window comparators step the trim one code per clock until Vod lies between
+Vref- (497 mV) and Vref+ (503 mV). The trim then holds until the next wake-up.
 
 Block diagram
 -------------

@@ -171,8 +171,9 @@ On 8 cores the whole CI run took 26.0 minutes on a clean clone with an empty HOM
 configurations running at once, and used 151.2 minutes of CPU (`times` at its end). The longest
 bench run was array_steps at ff_hot, 7.67 minutes of its 10, and the longest calibrate run
 6.05 minutes. The CI run before it, on commit 165015f with the same figures, took 22.4 minutes,
-132.6 minutes of CPU and 6.66 minutes for the same array_steps run, so these times vary by about
-15 % from run to run.
+132.6 minutes of CPU and 6.66 minutes for the same array_steps run. The CI run on commit
+f3d0eb3, which changed only the README and the datasheet, gave the same figures in 30.0 minutes
+with 174.3 minutes of CPU, so these times vary by up to a third from run to run.
 
 ## Ports
 
